@@ -1,0 +1,86 @@
+MODE ?= fast
+PYTHON ?= python3
+CONFIG := signoff/volley_rx.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCKS := rx_input_bias rx_integrator rx_couple rx_sampler rx_clkgen rx_bias
+NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
+STIMULI := build/stim/chain_fast.inc build/stim/chain_slow.inc build/stim/wake.inc
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+VENV := .venv
+RUNS := build/signoff/volley_rx.sim
+
+export PDK := ihp-sg13g2
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+ifeq ($(MODE),fast)
+CHAIN := chain_fast
+else ifeq ($(MODE),slow)
+CHAIN := chain_slow
+else
+$(error MODE is fast or slow)
+endif
+
+.PHONY: all netlists stimuli typ corners noise check test extract model clean
+
+all: netlists stimuli
+
+netlists: $(NETLISTS)
+
+stimuli: $(STIMULI)
+
+# whole chain at typical, decisions and errors
+typ: netlists stimuli
+	signoff sim $(CONFIG) $(CHAIN) --corner tt
+	@cat $(RUNS).$(CHAIN)/spec/$(CHAIN)/tt/post.log
+
+# whole chain at every corner
+corners: netlists stimuli
+	signoff sim $(CONFIG) $(CHAIN)
+	@for log in $(RUNS).$(CHAIN)/spec/$(CHAIN)/*/post.log; do echo "$$log"; cat "$$log"; done
+
+# .noise estimate of S1 in the mode's window; the noise row's limit is at 32 Mb/s,
+# so its verdict is ignored in slow mode
+noise: netlists
+ifeq ($(MODE),fast)
+	signoff sim $(CONFIG) noise --corner tt --at mode=1
+else
+	-signoff sim $(CONFIG) noise --corner tt --at mode=0
+endif
+
+test: | $(VENV)/bin/python
+	python3 -m pytest -q -p no:cacheprovider tests
+
+check: netlists stimuli test
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+extract model:
+	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
+
+clean:
+	rm -rf build
+
+# xschem exits 0 on a missing symbol, so the netlist is checked for its subcircuit
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
+	@grep -q '^.subckt $* ' $@ || { cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+# stimuli, bit 0 at the first clock rise that the bench reads
+build/stim/chain_fast.inc: $(wildcard volleyrx/*.py) | $(VENV)/bin/python
+	@mkdir -p build/stim
+	python3 -m volleyrx stimulus --pattern prbs7 --period 31.25e-9 --clk0 625e-9 --amplitude 10e-3 --rise 1e-9 --out $@
+
+build/stim/chain_slow.inc: $(wildcard volleyrx/*.py) | $(VENV)/bin/python
+	@mkdir -p build/stim
+	python3 -m volleyrx stimulus --pattern slow --period 250e-9 --clk0 1000e-9 --amplitude 10e-3 --rise 1e-9 --out $@
+
+build/stim/wake.inc: $(wildcard volleyrx/*.py) | $(VENV)/bin/python
+	@mkdir -p build/stim
+	python3 -m volleyrx stimulus --pattern wake --bits 40 --period 31.25e-9 --clk0 31.25e-9 --amplitude 10e-3 --rise 1e-9 --node fast --out build/stim/wake_fast.inc
+	python3 -m volleyrx stimulus --pattern wake --bits 40 --period 250e-9 --clk0 250e-9 --amplitude 10e-3 --rise 1e-9 --node slow --out build/stim/wake_slow.inc
+	cat build/stim/wake_fast.inc build/stim/wake_slow.inc > $@
+
+$(VENV)/bin/python: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	@touch $@

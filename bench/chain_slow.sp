@@ -1,0 +1,28 @@
+volley_rx whole chain at 4 Mb/s
+* 32-bit pattern at 10 mV peak differential through 50 ohm per side
+
+.include $ROOT/spice/volley_rx.spice
+.include $ROOT/build/stim/chain_slow.inc
+
+.param per=250n
+.param tstop={4*per + 33.5*per}
+.csparam tstop={tstop}
+
+vdd vdd 0 {vdd}
+ven en 0 pwl(0 0 5n 0 5.5n {vdd})
+vmode mode 0 0
+vclk clk 0 pulse(0 {vdd} {per-0.1n} 0.2n 0.2n {per/2-0.2n} {per})
+rsp stim_p rxp 50
+rsn stim_n rxn 50
+
+xdut vdd 0 rxp rxn clk en mode dout volley_rx
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(dout)
+tran 2n $&tstop
+wrdata chain.txt v(clk) v(dout)
+.endc
+
+.end

@@ -1,0 +1,64 @@
+volley_rx gain bench
+* two-stage gain at the end of the S2 window from alternate bits of +0.5 and -0.5 mV
+
+.include $ROOT/spice/volley_rx.spice
+
+.param per=31.25n mode=1
+.param tclk0={ceil(300n/per)*per} amp=1m edge=0.5n
+.csparam per={per} tclk0={tclk0} amp={amp}
+
+vdd vdd 0 {vdd}
+* enable after an operating point with every stage in precharge
+ven en 0 pwl(0 0 5n 0 5.5n {vdd})
+vmode mode 0 {mode*vdd}
+vclk clk 0 pulse(0 {vdd} {per-0.1n} 0.2n 0.2n {per/2-0.2n} {per})
+
+* alternate bits, each changing a quarter period before a clock rise
+vstimp stim_p 0 pulse({amp/4} {-amp/4} {tclk0+per*0.75-edge/2} {edge} {edge} {per-edge} {2*per})
+vstimn stim_n 0 pulse({-amp/4} {amp/4} {tclk0+per*0.75-edge/2} {edge} {edge} {per-edge} {2*per})
+rsp stim_p rxp 50
+rsn stim_n rxn 50
+
+xdut vdd 0 rxp rxn clk en mode dout volley_rx
+
+.control
+save v(xdut.s2p) v(xdut.s2n)
+
+* fast mode: bit 4 is +, bit 5 is -, each read at the end of its S2 window
+let tstop = tclk0 + 7*per
+tran 0.5n $&tstop
+let diff = v(xdut.s2p) - v(xdut.s2n)
+let tp = tclk0 + 5*per - 0.05n
+let tn = tclk0 + 6*per - 0.05n
+meas tran dpf find diff at=$&tp
+meas tran dnf find diff at=$&tn
+meas tran cpf find v(xdut.s2p) at=$&tn
+meas tran cnf find v(xdut.s2n) at=$&tn
+let fast_db = 20*log10(abs(dpf-dnf)/amp)
+let cm_fast_v = (cpf+cnf)/2
+if (dpf - dnf) <= 0
+  let fast_db = -99
+end
+print fast_db cm_fast_v
+
+alterparam per=250n
+alterparam mode=0
+reset
+let tstop = tclk0 + 7*per
+tran 2n $&tstop
+let diff = v(xdut.s2p) - v(xdut.s2n)
+let tp = tclk0 + 5*per - 0.05n
+let tn = tclk0 + 6*per - 0.05n
+meas tran dps find diff at=$&tp
+meas tran dns find diff at=$&tn
+meas tran cps find v(xdut.s2p) at=$&tn
+meas tran cns find v(xdut.s2n) at=$&tn
+let slow_db = 20*log10(abs(dps-dns)/amp)
+let cm_slow_v = (cps+cns)/2
+if (dps - dns) <= 0
+  let slow_db = -99
+end
+print slow_db cm_slow_v
+.endc
+
+.end

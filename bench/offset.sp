@@ -1,0 +1,47 @@
+volley_rx input-referred offset
+* a rising staircase from -6 to +6 mV in 0.5 mV steps, one step a bit, in both modes
+* with the same mismatch draw; the offset is the input at which the decisions change
+
+.include $ROOT/spice/volley_rx.spice
+
+.param per=31.25n mode=1
+.param tclk0={ceil(250n/per)*per} first=-6m step=0.5m edge=1n
+.csparam per={per} tclk0={tclk0}
+
+vdd vdd 0 {vdd}
+ven en 0 pwl(0 0 5n 0 5.5n {vdd})
+vmode mode 0 {mode*vdd}
+vclk clk 0 pulse(0 {vdd} {per-0.1n} 0.2n 0.2n {per/2-0.2n} {per})
+
+* bit k holds first + k*step; each step is a ramp of one edge a quarter period before a rise.
+* The input is zero before the staircase, because the coupling capacitors take the
+* operating point's input as their zero.
+.param tstair={tclk0-per/4-edge/2}
+bstp stim_p 0 v = time > tstair ? 0.5*(first + step*(floor((time-tstair)/per) - 1 + min(1, (time - tstair - per*floor((time-tstair)/per))/edge))) : 0
+bstn stim_n 0 v = -v(stim_p)
+rsp stim_p rxp 50
+rsn stim_n rxn 50
+
+xdut vdd 0 rxp rxn clk en mode dout volley_rx
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(dout) v(stim_p) v(stim_n)
+
+let tstop = tclk0 + 26.5*per
+tran 0.5n $&tstop
+let vin = v(stim_p) - v(stim_n)
+wrdata offset_fast.txt v(clk) v(dout) vin
+
+alterparam per=250n
+alterparam mode=0
+reset
+save v(clk) v(dout) v(stim_p) v(stim_n)
+let tstop = tclk0 + 26.5*per
+tran 2n $&tstop
+let vin = v(stim_p) - v(stim_n)
+wrdata offset_slow.txt v(clk) v(dout) vin
+.endc
+
+.end

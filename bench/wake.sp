@@ -1,0 +1,76 @@
+volley_rx wake-up
+* EN rises with the bias at zero current and the divider settled, in each clock phase:
+* in the S1 precharge after a rise, in the S1 window, and with the clock low
+
+.include $ROOT/spice/volley_rx.spice
+.include $ROOT/build/stim/wake.inc
+
+.param per=31.25n mode=1 phase=0.5n
+.param ten={2*per + phase}
+.csparam per={per}
+
+vdd vdd 0 {vdd}
+ven en 0 pwl(0 0 {ten-0.25n} 0 {ten+0.25n} {vdd})
+vmode mode 0 {mode*vdd}
+vclk clk 0 pulse(0 {vdd} {per-0.1n} 0.2n 0.2n {per/2-0.2n} {per})
+* 50 ohm from the pattern of the mode that runs, 1 Tohm from the other
+.param rfast={mode > 0.5 ? 50 : 1e12} rslow={mode > 0.5 ? 1e12 : 50}
+rspf fast_p rxp {rfast}
+rsnf fast_n rxn {rfast}
+rsps slow_p rxp {rslow}
+rsns slow_n rxn {rslow}
+
+xdut vdd 0 rxp rxn clk en mode dout volley_rx
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* fast mode
+alterparam phase=0.5n
+reset
+save v(clk) v(dout)
+let tstop = 40.5*per
+tran 0.5n $&tstop
+wrdata wake_fast_1.txt v(clk) v(dout)
+
+alterparam phase=7.8125n
+reset
+save v(clk) v(dout)
+let tstop = 40.5*per
+tran 0.5n $&tstop
+wrdata wake_fast_2.txt v(clk) v(dout)
+
+alterparam phase=23.4375n
+reset
+save v(clk) v(dout)
+let tstop = 40.5*per
+tran 0.5n $&tstop
+wrdata wake_fast_3.txt v(clk) v(dout)
+
+* slow mode
+alterparam per=250n
+alterparam mode=0
+alterparam phase=0.5n
+reset
+save v(clk) v(dout)
+let tstop = 40.5*per
+tran 2n $&tstop
+wrdata wake_slow_1.txt v(clk) v(dout)
+
+alterparam phase=62.5n
+reset
+save v(clk) v(dout)
+let tstop = 40.5*per
+tran 2n $&tstop
+wrdata wake_slow_2.txt v(clk) v(dout)
+
+alterparam phase=187.5n
+reset
+save v(clk) v(dout)
+let tstop = 40.5*per
+tran 2n $&tstop
+wrdata wake_slow_3.txt v(clk) v(dout)
+.endc
+
+.end

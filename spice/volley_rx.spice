@@ -1,0 +1,28 @@
+* volley_rx receiver front end
+
+.subckt volley_rx VDD VSS RXP RXN CLK EN MODE DOUT
+
+* bias and phases
+xbias VDD VSS EN VBN rx_bias
+xclk VDD VSS CLK EN MODE PRE1_N INT1 PRE2_N INT2 SCLK FCLK FAST SLOW rx_clkgen
+
+* input coupling and tap chain, always on
+xin VDD VSS RXP RXN G1P G1N VCM2 VCAS rx_input_bias
+
+* first stage, coupling, second stage
+xs1 VDD VSS G1P G1N S1P S1N PRE1_N INT1 FAST SLOW VBN VCAS rx_integrator
+xcpl VDD VSS S1P S1N G2P G2N VCM2 PRE1_N rx_couple
+xs2 VDD VSS G2P G2N S2P S2N PRE2_N INT2 FAST SLOW VBN VCAS rx_integrator
+
+* decision
+xsa VDD VSS S2P S2N SCLK Q QN rx_sampler
+xff DOUT DOUT_N FCLK Q EN VDD VSS sg13g2_dfrbp_1
+
+* wiring between blocks
+xwq Q VSS cparasitic C=5f
+xwfclk FCLK VSS cparasitic C=10f
+xwvbn VBN VSS cparasitic C=20f
+xwvcas VCAS VSS cparasitic C=20f
+xwvcm2 VCM2 VSS cparasitic C=10f
+
+.ends volley_rx

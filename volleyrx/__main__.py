@@ -1,0 +1,175 @@
+import argparse
+import re
+import shlex
+import sys
+
+from . import decisions, noise, patterns, stimulus, wrdata
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def pattern_bits(name, count):
+    if name == "wake":
+        if count is None:
+            raise ValueError("the wake pattern needs --bits")
+        return patterns.wake_pattern(count)
+    bits = patterns.prbs7() if name == "prbs7" else patterns.slow_pattern()
+    return bits if count is None else patterns.repeat(bits, count)
+
+
+def run_stimulus(arguments, argv):
+    bits = pattern_bits(arguments.pattern, arguments.bits)
+    command = "python3 -m volleyrx " + " ".join(shlex.quote(word) for word in argv)
+    stimulus.write_stimulus(arguments.out, bits, arguments.period, arguments.clk0,
+                            arguments.amplitude, arguments.rise, command, arguments.node)
+
+
+def read_record(path):
+    table = wrdata.read_table(path, "time")
+    return [wrdata.column(table, path, name) for name in ("time", "v(clk)", "v(dout)")]
+
+
+def run_errors(arguments, argv):
+    time, clk, dout = read_record(arguments.file)
+    bits = pattern_bits(arguments.pattern, None)
+    picked, errors = decisions.count_errors(time, clk, dout, bits, arguments.vdd,
+                                            arguments.latency, arguments.start)
+    print(f"decisions: {decisions.format_decisions(picked)}")
+    print(f"{arguments.name} = {errors}")
+
+
+def run_wake(arguments, argv):
+    if len(arguments.en) != len(arguments.file):
+        raise ValueError(f"{len(arguments.file)} records and {len(arguments.en)} EN times")
+    bits = pattern_bits(arguments.pattern, arguments.bits)
+    values = []
+    for path, en_time in zip(arguments.file, arguments.en):
+        time, clk, dout = read_record(path)
+        picked, _ = decisions.count_errors(time, clk, dout, bits, arguments.vdd,
+                                           arguments.latency)
+        values.append(decisions.wake_ns(time, clk, dout, bits, arguments.vdd, en_time,
+                                        arguments.latency))
+        print(f"decisions: {decisions.format_decisions(picked)} (EN at {en_time * 1e9:.4g} ns,"
+              f" {values[-1]:.6g} ns)")
+    figure(arguments.name, max(values))
+
+
+def run_offset(arguments, argv):
+    if not len(arguments.file) == len(arguments.names) == len(arguments.start):
+        raise ValueError("give one name and one start time for each record")
+    found = []
+    for path, name, start in zip(arguments.file, arguments.names, arguments.start):
+        table = wrdata.read_table(path, "time")
+        time, clk, dout, vin = (wrdata.column(table, path, key)
+                                for key in ("time", "v(clk)", "v(dout)", "vin"))
+        trip = decisions.trip_point(time, clk, dout, vin, arguments.vdd, arguments.latency,
+                                    start)
+        value = OFFSET_FAIL if trip is None else trip * 1e3
+        figure(name, value)
+        found.append(value)
+    figure(arguments.name, max(found, key=abs))
+
+
+def run_noise(arguments, argv):
+    path = arguments.file
+    table = wrdata.read_table(path, "frequency")
+    names = [name for name in table if "inoise" in name]
+    if len(names) != 1:
+        raise ValueError(f"{path}: expected one input-referred noise column "
+                         f"(such as inoise_spectrum), found {', '.join(table)}")
+    rms = noise.window_rms(table["frequency"], table[names[0]], arguments.window)
+    figure(arguments.name, rms * 1e6)
+    print(f"note: {arguments.name} is an estimate from .noise weighted by "
+          f"a {arguments.window * 1e9:.6g} ns integration window")
+
+
+OFFSET_FAIL = 99.0
+
+
+def node_name(text):
+    if not re.fullmatch(r"[a-z]\w*", text):
+        raise argparse.ArgumentTypeError(f"{text} is not a node name")
+    return text
+
+
+def positive(text):
+    value = float(text)
+    if not value > 0:
+        raise argparse.ArgumentTypeError(f"{text} is not a positive number")
+    return value
+
+
+def at_least_one(text):
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text} is less than 1")
+    return value
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="python3 -m volleyrx")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("stimulus", help="write a differential PWL stimulus")
+    command.add_argument("--pattern", choices=["prbs7", "slow", "wake"], required=True)
+    command.add_argument("--bits", type=at_least_one)
+    command.add_argument("--period", type=positive, required=True)
+    command.add_argument("--clk0", type=float, required=True)
+    command.add_argument("--amplitude", type=positive, required=True)
+    command.add_argument("--rise", type=positive, required=True)
+    command.add_argument("--out", required=True)
+    command.add_argument("--node", default="stim", type=node_name)
+    command.set_defaults(run=run_stimulus)
+
+    command = commands.add_parser("errors", help="count decision errors")
+    command.add_argument("file")
+    command.add_argument("--pattern", choices=["prbs7", "slow"], required=True)
+    command.add_argument("--vdd", type=positive, required=True)
+    command.add_argument("--latency", type=at_least_one, default=2)
+    command.add_argument("--name", default="errors")
+    command.add_argument("--start", type=float, default=0.0)
+    command.set_defaults(run=run_errors)
+
+    command = commands.add_parser("wake", help="time from EN to lasting correct decisions")
+    command.add_argument("file", nargs="+")
+    command.add_argument("--pattern", choices=["wake"], required=True)
+    command.add_argument("--bits", type=at_least_one, required=True)
+    command.add_argument("--vdd", type=positive, required=True)
+    command.add_argument("--en", type=float, nargs="+", required=True)
+    command.add_argument("--latency", type=at_least_one, default=2)
+    command.add_argument("--name", required=True)
+    command.set_defaults(run=run_wake)
+
+    command = commands.add_parser("offset", help="input at which the decisions change")
+    command.add_argument("file", nargs="+")
+    command.add_argument("--names", nargs="+", required=True)
+    command.add_argument("--vdd", type=positive, required=True)
+    command.add_argument("--start", type=float, nargs="+", required=True)
+    command.add_argument("--latency", type=at_least_one, default=2)
+    command.add_argument("--name", default="input_mv")
+    command.set_defaults(run=run_offset)
+
+    command = commands.add_parser("noise", help="input-referred rms noise in a window")
+    command.add_argument("file")
+    command.add_argument("--window", type=positive, required=True)
+    command.add_argument("--name", default="input_uv")
+    command.set_defaults(run=run_noise)
+
+    return top
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    arguments = parser().parse_args(argv)
+    try:
+        arguments.run(arguments, argv)
+    except (OSError, ValueError) as error:
+        print(f"volleyrx {arguments.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,91 @@
+import numpy as np
+
+HIGH = 0.7
+LOW = 0.3
+WAKE_DECISIONS = 32
+WAKE_FAIL = 1e9
+
+
+def crossings(time, wave, level, rising=True):
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    before, after = wave[:-1], wave[1:]
+    if rising:
+        hits = np.nonzero((before < level) & (after >= level))[0]
+    else:
+        hits = np.nonzero((before >= level) & (after < level))[0]
+    fraction = (level - before[hits]) / (after[hits] - before[hits])
+    return time[hits] + fraction * (time[hits + 1] - time[hits])
+
+
+def decide(time, dout, instants, vdd):
+    values = np.interp(instants, time, dout)
+    return [1 if value > HIGH * vdd else 0 if value < LOW * vdd else None
+            for value in values]
+
+
+def read_decisions(time, clk, dout, vdd, start=0.0):
+    rises = crossings(time, clk, vdd / 2)
+    rises = rises[rises >= start]
+    return rises, decide(time, dout, rises, vdd)
+
+
+def count_errors(time, clk, dout, bits, vdd, latency=2, start=0.0):
+    rises, decisions = read_decisions(time, clk, dout, vdd, start)
+    picked = [decisions[index + latency] if index + latency < len(rises) else None
+              for index in range(len(bits))]
+    errors = sum(1 for bit, decision in zip(bits, picked) if decision != bit)
+    return picked, errors
+
+
+def wake_ns(time, clk, dout, bits, vdd, en_time, latency=2):
+    rises, decisions = read_decisions(time, clk, dout, vdd)
+    falls = crossings(time, clk, vdd / 2, rising=False)
+
+    # skip bits whose own rise comes before EN, because their decisions may be
+    # left over from before EN and would shorten the figure
+    candidates = [index for index in range(len(bits))
+                  if index + latency < len(rises) and rises[index] > en_time]
+    if len(candidates) < WAKE_DECISIONS:
+        return WAKE_FAIL
+    last = candidates[-1]
+    if decisions[last + latency] != bits[last]:
+        return WAKE_FAIL
+
+    first = last
+    for index in reversed(candidates):
+        if decisions[index + latency] != bits[index]:
+            break
+        first = index
+
+    # capturing edge
+    capture = falls[falls < rises[first + latency]]
+    if capture.size == 0:
+        return WAKE_FAIL
+    return (capture[-1] - en_time) * 1e9
+
+
+def format_decisions(decisions):
+    return "".join("x" if decision is None else str(decision) for decision in decisions)
+
+
+def trip_point(time, clk, dout, vin, vdd, latency=2, start=0.0):
+    """The input at which the decisions of a rising staircase change from 0 to 1, or None.
+
+    The input of bit k is read a quarter period after its rise, inside its S1 window.
+    """
+    rises, decisions = read_decisions(time, clk, dout, vdd, start)
+    if len(rises) < latency + 2:
+        return None
+    period = np.median(np.diff(rises))
+    levels = np.interp(rises + period / 4, time, vin)
+    pairs = [(levels[index], decisions[index + latency]) for index in range(len(rises) - latency)]
+    if any(decision is None for _, decision in pairs):
+        return None
+
+    # the last zero and the first one after it must bound one change
+    ones = [index for index, (_, decision) in enumerate(pairs) if decision == 1]
+    zeros = [index for index, (_, decision) in enumerate(pairs) if decision == 0]
+    if not ones or not zeros or max(zeros) > min(ones):
+        return None
+    return (pairs[max(zeros)][0] + pairs[min(ones)][0]) / 2
