@@ -14,6 +14,9 @@ vmode mode 0 0
 vclk clk 0 pulse(0 {vdd} {per-0.1n} 0.2n 0.2n {per/2-0.2n} {per})
 rsp stim_p rxp 50
 rsn stim_n rxn 50
+* pad and wiring at each input
+cpadp rxp 0 200f
+cpadn rxn 0 200f
 
 xdut vdd 0 rxp rxn clk en mode dout volley_rx
 

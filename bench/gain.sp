@@ -4,7 +4,7 @@ volley_rx gain bench
 .include $ROOT/spice/volley_rx.spice
 
 .param per=31.25n mode=1
-.param tclk0={ceil(300n/per)*per} amp=1m edge=0.5n
+.param tclk0={ceil(400n/per)*per} amp=1m edge=0.5n
 .csparam per={per} tclk0={tclk0} amp={amp}
 
 vdd vdd 0 {vdd}
@@ -18,11 +18,16 @@ vstimp stim_p 0 pulse({amp/4} {-amp/4} {tclk0+per*0.75-edge/2} {edge} {edge} {pe
 vstimn stim_n 0 pulse({-amp/4} {amp/4} {tclk0+per*0.75-edge/2} {edge} {edge} {per-edge} {2*per})
 rsp stim_p rxp 50
 rsn stim_n rxn 50
+* pad and wiring at each input
+cpadp rxp 0 200f
+cpadn rxn 0 200f
 
 xdut vdd 0 rxp rxn clk en mode dout volley_rx
 
 .control
-save v(xdut.s2p) v(xdut.s2n)
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
 
 * fast mode: bit 4 is +, bit 5 is -, each read at the end of its S2 window
 let tstop = tclk0 + 7*per
@@ -40,10 +45,12 @@ if (dpf - dnf) <= 0
   let fast_db = -99
 end
 print fast_db cm_fast_v
+wrdata waves_fast.txt v(clk) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
 
 alterparam per=250n
 alterparam mode=0
 reset
+save v(clk) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
 let tstop = tclk0 + 7*per
 tran 2n $&tstop
 let diff = v(xdut.s2p) - v(xdut.s2n)
@@ -59,6 +66,7 @@ if (dps - dns) <= 0
   let slow_db = -99
 end
 print slow_db cm_slow_v
+wrdata waves_slow.txt v(clk) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
 .endc
 
 .end

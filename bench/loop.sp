@@ -4,7 +4,7 @@ volley_rx cross-coupled loop gain
 .include $ROOT/spice/volley_rx.spice
 
 .param per=31.25n mode=1
-.param tclk0={ceil(300n/per)*per}
+.param tclk0={ceil(400n/per)*per}
 .csparam per={per} tclk0={tclk0}
 
 vdd vdd 0 {vdd}
@@ -13,6 +13,9 @@ vmode mode 0 {mode*vdd}
 vclk clk 0 pulse(0 {vdd} {per-0.1n} 0.2n 0.2n {per/2-0.2n} {per})
 rsp rxp 0 50
 rsn rxn 0 50
+* pad and wiring at each input
+cpadp rxp 0 200f
+cpadn rxn 0 200f
 
 xdut vdd 0 rxp rxn clk en mode dout volley_rx
 

@@ -14,6 +14,9 @@ vslow slow 0 {(1-mode)*vdd}
 vsig sig_p sig_n dc 0 ac 1
 rsp sig_p rxp 50
 rsn sig_n rxn 50
+* pad and wiring at each input
+cpadp rxp 0 200f
+cpadn rxn 0 200f
 rcm sig_n 0 1g
 
 xin vdd 0 rxp rxn g1p g1n vcm2 vcas rx_input_bias

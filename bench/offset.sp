@@ -5,7 +5,7 @@ volley_rx input-referred offset
 .include $ROOT/spice/volley_rx.spice
 
 .param per=31.25n mode=1
-.param tclk0={ceil(250n/per)*per} first=-6m step=0.5m edge=1n
+.param tclk0={ceil(400n/per)*per} first=-6m step=0.5m edge=1n
 .csparam per={per} tclk0={tclk0}
 
 vdd vdd 0 {vdd}
@@ -21,6 +21,9 @@ bstp stim_p 0 v = time > tstair ? 0.5*(first + step*(floor((time-tstair)/per) - 
 bstn stim_n 0 v = -v(stim_p)
 rsp stim_p rxp 50
 rsn stim_n rxn 50
+* pad and wiring at each input
+cpadp rxp 0 200f
+cpadn rxn 0 200f
 
 xdut vdd 0 rxp rxn clk en mode dout volley_rx
 

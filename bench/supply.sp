@@ -4,7 +4,7 @@ volley_rx supply current
 .include $ROOT/spice/volley_rx.spice
 
 .param per=31.25n mode=1
-.param tfrom={ceil(300n/per)*per}
+.param tfrom={ceil(400n/per)*per}
 .csparam per={per} tfrom={tfrom}
 
 vdd vdd 0 {vdd}
@@ -15,6 +15,9 @@ vstimp stim_p 0 pulse(2.5m -2.5m {per*0.75} 0.5n 0.5n {per-0.5n} {2*per})
 vstimn stim_n 0 pulse(-2.5m 2.5m {per*0.75} 0.5n 0.5n {per-0.5n} {2*per})
 rsp stim_p rxp 50
 rsn stim_n rxn 50
+* pad and wiring at each input
+cpadp rxp 0 200f
+cpadn rxn 0 200f
 
 xdut vdd 0 rxp rxn clk en mode dout volley_rx
 

@@ -19,6 +19,9 @@ rspf fast_p rxp {rfast}
 rsnf fast_n rxn {rfast}
 rsps slow_p rxp {rslow}
 rsns slow_n rxn {rslow}
+* pad and wiring at each input
+cpadp rxp 0 200f
+cpadn rxn 0 200f
 
 xdut vdd 0 rxp rxn clk en mode dout volley_rx
 

@@ -3,7 +3,7 @@ import re
 import shlex
 import sys
 
-from . import decisions, noise, patterns, stimulus, wrdata
+from . import decisions, noise, patterns, plots, stimulus, wrdata
 
 
 def figure(name, value):
@@ -85,6 +85,10 @@ def run_noise(arguments, argv):
           f"a {arguments.window * 1e9:.6g} ns integration window")
 
 
+def run_plot(arguments, argv):
+    {"waves": plots.waves, "gain": plots.gain}[arguments.kind](arguments.file, arguments.out)
+
+
 OFFSET_FAIL = 99.0
 
 
@@ -156,6 +160,12 @@ def parser():
     command.add_argument("--window", type=positive, required=True)
     command.add_argument("--name", default="input_uv")
     command.set_defaults(run=run_noise)
+
+    command = commands.add_parser("plot", help="a datasheet plot")
+    command.add_argument("kind", choices=["waves", "gain"])
+    command.add_argument("file")
+    command.add_argument("--out", required=True)
+    command.set_defaults(run=run_plot)
 
     return top
 

@@ -17,13 +17,13 @@ C {ipin.sym} -400 -220 0 0 {name=p10 lab=SLOW}
 C {ipin.sym} -400 -180 0 0 {name=p11 lab=VBN}
 C {ipin.sym} -400 -140 0 0 {name=p12 lab=VCAS}
 T {precharge and integration caps} -60 -40 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 60 0 0 {name=MPP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 60 0 0 {name=MPP l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 60 0 1 {name=l14 sig_type=std_logic lab=PRE_N}
 C {lab_pin.sym} 20 90 0 0 {name=l15 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 20 60 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {2u: restores 0.35 V on 0.8 pF within 1 ns} 90 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MPN l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {6u: restores 0.3 V on 0.7 pF (slow mode) to under 1 % in the 1.5 ns precharge} 90 40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MPN l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 220 0 1 {name=l18 sig_type=std_logic lab=PRE_N}
 C {lab_pin.sym} 20 250 0 0 {name=l19 sig_type=std_logic lab=OUTN}

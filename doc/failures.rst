@@ -1,0 +1,73 @@
+Design failures
+===============
+
+Each entry records a failure met while the first cut of the chain was brought up, its cause and
+the fix. Runs are ``signoff sim`` runs of the schematic netlists unless stated otherwise.
+
+Operating point lost with the macro enabled
+-------------------------------------------
+The first gain runs started with EN high. The integrator outputs are dynamic nodes: with the
+precharge off and the tails off they are held only by leakage, so the operating point failed and
+ngspice fell back to its transient operating point. The input gates then started 0.36 V below
+VCM1, and the gain came out near 0 dB. Every bench now starts with EN low, where every
+precharge device is on and the bias is clamped, and raises EN after 5 ns. The sleep bench checks
+that the divider taps are settled at time zero.
+
+Tail mirrors of unequal finger width
+------------------------------------
+With single-finger mirrors the fast input tail (12 um) carried 10.2 uA instead of 6 uA, and the
+fast cross tail 0.45 uA/um against 0.37 uA/um in the 1 um base device. The sg13_lv threshold
+depends on the finger width in weak and moderate inversion. Every tail mirror and the bias diode
+are now made of 1 um fingers, so the mirror ratios are finger counts. The fast cascode and cross
+devices are likewise fingers of their base devices, which keeps the loop gain equal in both
+modes (0.449 fast, 0.440 slow at tt).
+
+Slow-mode droop below the fast one
+----------------------------------
+Once the tail currents were right, S1 alone drooped 0.167 V in fast mode and 0.180 V in slow
+mode, and the chain's slow gain was 25.5 dB. The parasitic capacitance of the output node is
+larger than the plan's estimate (about 80 fF), so CS = 1.19 CF overshot. CF was cut to
+12.1 um by 12.1 um and CS sized from the measured slow current (15.4 um square), which gives
+0.233 V and 0.229 V in the two modes for a stage alone.
+
+Stimulus level stored on the coupling capacitors
+------------------------------------------------
+The first chain runs at 4 Mb/s made four errors in the first 16 bits, and the first staircase of
+the offset bench decided 1 at -5 mV. Both stimuli sat at the level of their first bit at time zero,
+so the operating point charged CC1 to it and the gates saw every later level shifted by it for
+the 24 us time constant of RS and CC1. The stimuli now rest at zero until the edge into their
+first bit.
+
+Device probes lost after reset
+------------------------------
+In the loop bench the slow-mode ratios came back as single values. ngspice's ``reset`` after
+``alterparam`` drops the saved device quantities, and an unsaved ``@n...[gm]`` reads as the
+last operating value. The saves are now given again before each transient.
+
+Timestep too small with a selected stimulus
+-------------------------------------------
+The wake bench first chose between its two patterns with behavioural sources, and the 4 Mb/s run
+stopped with a timestep of 2.5e-21 s at node rxp. The patterns are now selected by their series
+resistors (50 ohm for the mode that runs, 1 Tohm for the other).
+
+Start-up fault not caught by the start-up row
+---------------------------------------------
+With the start-up circuit removed from rx_bias, the core still leaves the zero-current state,
+because at low current a weak-inversion beta multiplier with K = 8 has a loop gain of about 8 and
+the mirror leakage is enough to start it. The start-up bench then reports 93 ns at tt, 427 ns at
+the slow corner and 47 ns at the fast corner, all inside the 500 ns row, and wake at 32 Mb/s
+stays at 758 ns at the slow corner. The fault is caught by the 4 Mb/s wake row at the slow corner
+(1188 ns against 1000 ns). The design was not changed to make the other rows catch it. The two
+fault entries that are not caught are listed in signoff/pending.
+
+Leakage of the beta multiplier's large device
+---------------------------------------------
+The 64 um NMOS of the beta multiplier leaked about 280 nA at ff, 85 C with EN low. An EN switch
+in series with it stacks it when off. At ff and 85 C a long sg13_lv NMOS also leaks more per um
+than a short one (12 nA/um at L = 1 um against 1.9 nA/um at 0.13 um), so the devices that are
+off in power-down use short channels.
+
+Sampler offset from its latch load
+----------------------------------
+With the StrongARM outputs driving the NAND latch directly, the gate load depended on the stored
+state and the sampler's offset exceeded 2 mV. Small inverters now buffer each StrongARM output.

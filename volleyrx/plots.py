@@ -1,0 +1,67 @@
+import csv
+
+import numpy as np
+
+from . import wrdata
+
+
+def _pyplot():
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    return pyplot
+
+
+def waves(path, out, periods=(10, 13)):
+    """S1 and S2 outputs of the gain bench over a few periods at 32 Mb/s."""
+    table = wrdata.read_table(path, "time")
+    time = table["time"]
+    period = 31.25e-9
+    keep = (time >= periods[0] * period) & (time <= periods[1] * period)
+    pyplot = _pyplot()
+    figure, axes = pyplot.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
+    nanoseconds = time[keep] * 1e9
+    axes[0].plot(nanoseconds, table["v(clk)"][keep], color="0.6", label="CLK")
+    for stage, colour in (("s1", "tab:blue"), ("s2", "tab:red")):
+        for side, style in (("p", "-"), ("n", "--")):
+            axes[0].plot(nanoseconds, table[f"v(xdut.{stage}{side})"][keep], style, color=colour,
+                         label=f"{stage.upper()}{side.upper()}")
+        difference = table[f"v(xdut.{stage}p)"] - table[f"v(xdut.{stage}n)"]
+        axes[1].plot(nanoseconds, 1e3 * difference[keep], color=colour, label=f"{stage.upper()} differential")
+    axes[0].set_ylabel("V")
+    axes[0].legend(ncol=3, fontsize=7, loc="lower left")
+    axes[1].set_ylabel("mV")
+    axes[1].set_xlabel("time (ns)")
+    axes[1].legend(fontsize=7)
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def gain(path, out):
+    """Two-stage gain of every corner and crossing from a sign-off run's spec/values.csv."""
+    rows = {"gain_fast": [], "gain_slow": []}
+    with open(path, newline="") as handle:
+        for row in csv.DictReader(handle):
+            if row["row"] in rows:
+                rows[row["row"]].append((row["where"], float(row["value"])))
+    if not all(rows.values()):
+        raise ValueError(f"{path}: no gain rows")
+    pyplot = _pyplot()
+    figure, axis = pyplot.subplots(figsize=(6.4, 3.4))
+    labels = [where for where, _ in rows["gain_fast"]]
+    position = np.arange(len(labels))
+    axis.bar(position - 0.2, [value for _, value in rows["gain_fast"]], 0.4, label="32 Mb/s")
+    axis.bar(position + 0.2, [dict(rows["gain_slow"]).get(where, np.nan) for where in labels], 0.4, label="4 Mb/s")
+    axis.axhline(24, color="tab:blue", linestyle=":")
+    axis.axhline(30, color="tab:orange", linestyle=":")
+    axis.set_xticks(position, [label.replace(" temp=", "\n").replace(" vdd=", " C ") + " V" for label in labels],
+                    fontsize=6)
+    axis.set_ylabel("gain (dB)")
+    axis.legend(fontsize=7)
+    axis.grid(axis="y", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
