@@ -13,9 +13,11 @@ ven en 0 pwl(0 0 5n 0 5.5n {vdd})
 vmode mode 0 {mode*vdd}
 vclk clk 0 pulse(0 {vdd} {per-0.1n} 0.2n 0.2n {per/2-0.2n} {per})
 
-* alternate bits, each changing a quarter period before a clock rise
-vstimp stim_p 0 pulse({amp/4} {-amp/4} {tclk0+per*0.75-edge/2} {edge} {edge} {per-edge} {2*per})
-vstimn stim_n 0 pulse({-amp/4} {amp/4} {tclk0+per*0.75-edge/2} {edge} {edge} {per-edge} {2*per})
+* alternate bits from tclk0, each changing a quarter period before a clock rise; zero
+* before them, because the coupling capacitors take the operating point's input as zero
+.param t1={tclk0-per/4-edge/2}
+vstimp stim_p 0 pwl(0 0 {t1} 0 {t1+edge} {amp/4} {t1+per} {amp/4} {t1+per+edge} {-amp/4} {t1+2*per} {-amp/4} {t1+2*per+edge} {amp/4}) r={t1+edge}
+vstimn stim_n 0 pwl(0 0 {t1} 0 {t1+edge} {-amp/4} {t1+per} {-amp/4} {t1+per+edge} {amp/4} {t1+2*per} {amp/4} {t1+2*per+edge} {-amp/4}) r={t1+edge}
 rsp stim_p rxp 50
 rsn stim_n rxn 50
 * pad and wiring at each input

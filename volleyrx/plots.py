@@ -14,12 +14,12 @@ def _pyplot():
     return pyplot
 
 
-def waves(path, out, periods=(10, 13)):
-    """S1 and S2 outputs of the gain bench over a few periods at 32 Mb/s."""
+def waves(path, out, periods=3):
+    """S1 and S2 outputs of the gain bench over its last periods at 32 Mb/s."""
     table = wrdata.read_table(path, "time")
     time = table["time"]
     period = 31.25e-9
-    keep = (time >= periods[0] * period) & (time <= periods[1] * period)
+    keep = time >= time[-1] - periods * period
     pyplot = _pyplot()
     figure, axes = pyplot.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
     nanoseconds = time[keep] * 1e9
