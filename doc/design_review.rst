@@ -24,7 +24,7 @@ Findings
        drain-source voltage at tt, and the stack needs more than VDD at the slow corner, 1.08 V,
        -20 C.
      - Breaks gain and common mode.
-     - VCAS, VCM2 and VCM1 are taps (k = 0.69, 0.53, 0.25) of one always-on rppd chain with a
+     - VCAS, VCM2 and VCM1 are taps (k = 0.75, 0.53, 0.25 as built) of one always-on rppd chain with a
        diode-connected foot at the input devices' density.
      - Rows levels_cascode and levels_tail at every corner and crossing; rows gain_fast,
        gain_slow, cm_fast, cm_slow.
@@ -72,7 +72,7 @@ Findings
      - The cascode headroom criterion of 0.15 V was below its saturation voltage at the fast
        corner, 1.08 V, 85 C.
      - Cascode leaves saturation; gain falls, loop gain rises.
-     - Criterion of Vdsat plus 0.05 V (0.25 V); VCAS tap at k = 0.69.
+     - Criterion of Vdsat plus 0.05 V (0.25 V); VCAS tap at k = 0.69 in the plan, 0.75 as built.
      - Row levels_cascode at every corner and crossing.
    * - 9
      - The cascode-source pole costs 2.3 dB a stage at the slow corner, -20 C, fast mode.
@@ -128,8 +128,16 @@ Integration capacitance
 
 Same cell for both stages
    S1 and S2 are one cell. S1's output carries the coupling load, so S1 droops less than S2; at
-   tt, 1.2 V, 27 C the chain gives 30.9 dB at 32 Mb/s and 32.5 dB at 4 Mb/s (gain bench).
+   tt, 1.2 V, 27 C the chain gives 31.4 dB at 32 Mb/s and 34.2 dB at 4 Mb/s (gain bench,
+   schematic), against the plan's 33 dB and 36.5 dB.
+
+VCAS tap and precharge
+   VCAS is at k = 0.75 rather than 0.69, which moves 35 mV from the cascode's margin at the fast
+   corner, 1.08 V, 85 C (0.275 V left) to the cross-pair tail at the slow corner, 1.08 V, -20 C
+   (0.112 V). The precharge devices are 6 um wide, so that S1 is fully restored in the 1.5 ns
+   precharge with CS switched in.
 
 Coupling values
    CC1 is 5 pF and RS 4.8 Mohm (24 us); CC2 is 0.6 pF. The divider chain is 3.27 Mohm of rppd and
-   draws 0.3 uA at tt.
+   draws 0.3 uA at tt. Every tap has a cap_cmim decoupling capacitor (1 pF on VCAS and VCM1,
+   5 pF on VCM2).

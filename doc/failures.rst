@@ -30,6 +30,36 @@ larger than the plan's estimate (about 80 fF), so CS = 1.19 CF overshot. CF was 
 12.1 um by 12.1 um and CS sized from the measured slow current (15.4 um square), which gives
 0.233 V and 0.229 V in the two modes for a stage alone.
 
+Incomplete S1 precharge in slow mode
+------------------------------------
+In the chain, S1 drooped 0.27 V in slow mode against 0.216 V for the same stage alone with its
+coupling load, and the slow-mode gain was only 1.6 dB above the fast one. With CS switched in,
+the 2 um precharge devices could not restore S1's outputs within the 1.5 ns precharge, so each
+window started from a residue of the previous bit. The precharge devices are now 6 um wide, and
+the chain's slow-mode gain at tt, 1.2 V, 27 C rose from 32.4 dB to 33.7 dB (gain bench).
+
+Cross-pair tail at the slow corner
+----------------------------------
+With VCAS at k = 0.69 the cross-pair tail fell to 78 mV at the slow corner, 1.08 V, -20 C,
+against the 0.1 V row, while the cascode kept 0.33 V at the fast corner, 1.08 V, 85 C. VCAS
+moved to k = 0.75, which gives 0.112 V and 0.275 V there (levels bench).
+
+Timestep too small at the input pad
+-----------------------------------
+The levels bench at the fast corner, 1.08 V, 85 C, and one offset sample stopped with a timestep
+too small at node rxp. The pad node was only the 50 ohm source against the 5 pF CC1 with its
+55 mohm series resistance. Every bench now has 200 fF of pad and wiring capacitance at each
+input. The offset staircase was first a behavioural source built on floor(), whose kinks ngspice
+does not see as breakpoints; one of 90 samples in a CI run still stopped at rxp (tt, sample 3),
+so the staircase is now a PWL source whose corners are breakpoints.
+
+Offset beyond the staircase
+---------------------------
+At the slow corner one mismatch sample decided 1 for every level of a staircase of -6 to +6 mV at
+32 Mb/s, and the sample gave the failing value. The first staircase also began 250 ns after EN,
+before the chain had settled at the slow corner. The staircase now spans -9 to +9 mV in 0.75 mV
+steps and begins 406 ns after EN.
+
 Stimulus level stored on the coupling capacitors
 ------------------------------------------------
 The first chain runs at 4 Mb/s made four errors in the first 16 bits, and the first staircase of
