@@ -43,32 +43,7 @@ vstimp stim_p 0 pwl(
 + {ts+23*per} {(first+22*step)/2} {ts+23*per+edge} {(first+23*step)/2}
 + {ts+24*per} {(first+23*step)/2} {ts+24*per+edge} {(first+24*step)/2}
 + {ts+25*per} {(first+24*step)/2} )
-vstimn stim_n 0 pwl(
-+ 0 0 {ts} 0 {ts+edge} {-first/2} {ts+1*per} {-first/2}
-+ {ts+1*per+edge} {-(first+1*step)/2} {ts+2*per} {-(first+1*step)/2}
-+ {ts+2*per+edge} {-(first+2*step)/2} {ts+3*per} {-(first+2*step)/2}
-+ {ts+3*per+edge} {-(first+3*step)/2} {ts+4*per} {-(first+3*step)/2}
-+ {ts+4*per+edge} {-(first+4*step)/2} {ts+5*per} {-(first+4*step)/2}
-+ {ts+5*per+edge} {-(first+5*step)/2} {ts+6*per} {-(first+5*step)/2}
-+ {ts+6*per+edge} {-(first+6*step)/2} {ts+7*per} {-(first+6*step)/2}
-+ {ts+7*per+edge} {-(first+7*step)/2} {ts+8*per} {-(first+7*step)/2}
-+ {ts+8*per+edge} {-(first+8*step)/2} {ts+9*per} {-(first+8*step)/2}
-+ {ts+9*per+edge} {-(first+9*step)/2} {ts+10*per} {-(first+9*step)/2}
-+ {ts+10*per+edge} {-(first+10*step)/2} {ts+11*per} {-(first+10*step)/2}
-+ {ts+11*per+edge} {-(first+11*step)/2} {ts+12*per} {-(first+11*step)/2}
-+ {ts+12*per+edge} {-(first+12*step)/2} {ts+13*per} {-(first+12*step)/2}
-+ {ts+13*per+edge} {-(first+13*step)/2} {ts+14*per} {-(first+13*step)/2}
-+ {ts+14*per+edge} {-(first+14*step)/2} {ts+15*per} {-(first+14*step)/2}
-+ {ts+15*per+edge} {-(first+15*step)/2} {ts+16*per} {-(first+15*step)/2}
-+ {ts+16*per+edge} {-(first+16*step)/2} {ts+17*per} {-(first+16*step)/2}
-+ {ts+17*per+edge} {-(first+17*step)/2} {ts+18*per} {-(first+17*step)/2}
-+ {ts+18*per+edge} {-(first+18*step)/2} {ts+19*per} {-(first+18*step)/2}
-+ {ts+19*per+edge} {-(first+19*step)/2} {ts+20*per} {-(first+19*step)/2}
-+ {ts+20*per+edge} {-(first+20*step)/2} {ts+21*per} {-(first+20*step)/2}
-+ {ts+21*per+edge} {-(first+21*step)/2} {ts+22*per} {-(first+21*step)/2}
-+ {ts+22*per+edge} {-(first+22*step)/2} {ts+23*per} {-(first+22*step)/2}
-+ {ts+23*per+edge} {-(first+23*step)/2} {ts+24*per} {-(first+23*step)/2}
-+ {ts+24*per+edge} {-(first+24*step)/2} {ts+25*per} {-(first+24*step)/2} )
+estimn stim_n 0 stim_p 0 -1
 rsp stim_p rxp 50
 rsn stim_n rxn 50
 * pad and wiring at each input

@@ -285,6 +285,13 @@ alternate bits of +0.5 mV and -0.5 mV, from the schematic. The run is
 made by ``python3 -m volleyrx plot waves`` from its waves_fast.txt. It gave 31.4 dB at 32 Mb/s and
 34.2 dB at 4 Mb/s.
 
+.. image:: gain_corners.png
+
+Two-stage gain at every corner and crossing of the gain rows, from the CI run of the first cut
+(spec/values.csv of ``signoff run signoff/volley_rx.toml``, schematic), drawn by
+``python3 -m volleyrx plot gain``. The dotted lines are the limits at 32 Mb/s (24 dB) and at
+4 Mb/s (30 dB). The slow corner at 1.08 V misses the 4 Mb/s limit.
+
 Benches
 -------
 

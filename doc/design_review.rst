@@ -112,7 +112,8 @@ Changes to the plan
 
 Tail units of 1 um fingers
    The plan scaled mirror and fast-mode devices by width. In sg13_lv at L = 1 um the current per
-   um of a single finger rises with the finger width (0.37 uA/um at 1 um, 0.45 uA/um at 3 um and
+   um of a single finger rises with the finger width (a plain ngspice run of the integrator's
+   netlist with an ideal bias diode) (0.37 uA/um at 1 um, 0.45 uA/um at 3 um and
    0.85 uA/um at 12 um against 0.52 uA/um at 4 um, tt). Every mirror is therefore a number of
    1 um fingers, and the fast cascode and cross devices are fingers of their base devices.
 
@@ -123,7 +124,8 @@ Stage current
 
 Integration capacitance
    CF is 222 fF and CS 358 fF a side. The output node carries about 80 fF of devices and wiring
-   besides CF, and the slow-mode capacitance was sized from the measured slow current, so CS is
+   besides CF (an estimate from the droop of the integrator's netlist alone at tt), and the
+   slow-mode capacitance was sized from the measured slow current, so CS is
    1.6 times CF rather than 1.19 times.
 
 Same cell for both stages
@@ -134,7 +136,7 @@ Same cell for both stages
 VCAS tap and precharge
    VCAS is at k = 0.75 rather than 0.69, which moves 35 mV from the cascode's margin at the fast
    corner, 1.08 V, 85 C (0.275 V left) to the cross-pair tail at the slow corner, 1.08 V, -20 C
-   (0.112 V). The precharge devices are 6 um wide, so that S1 is fully restored in the 1.5 ns
+   (0.112 V); levels bench, schematic, CI run. The precharge devices are 6 um wide, so that S1 is fully restored in the 1.5 ns
    precharge with CS switched in.
 
 Coupling values

@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each entry records a failure met while the first cut of the chain was brought up, its cause and
-the fix. Runs are ``signoff sim`` runs of the schematic netlists unless stated otherwise.
+the fix. Every figure comes from the schematic netlists. Runs are ``signoff sim`` runs of the
+project's benches unless an entry names a block run, which is a plain ngspice deck of one block's
+netlist with ideal bias and control sources, kept outside the project.
 
 Operating point lost with the macro enabled
 -------------------------------------------
@@ -15,7 +17,8 @@ that the divider taps are settled at time zero.
 
 Tail mirrors of unequal finger width
 ------------------------------------
-With single-finger mirrors the fast input tail (12 um) carried 10.2 uA instead of 6 uA, and the
+In a block run of the integrator at tt, with single-finger mirrors the fast input tail (12 um)
+carried 10.2 uA instead of 6 uA, and the
 fast cross tail 0.45 uA/um against 0.37 uA/um in the 1 um base device. The sg13_lv threshold
 depends on the finger width in weak and moderate inversion. Every tail mirror and the bias diode
 are now made of 1 um fingers, so the mirror ratios are finger counts. The fast cascode and cross
@@ -25,15 +28,15 @@ modes (0.449 fast, 0.440 slow at tt).
 Slow-mode droop below the fast one
 ----------------------------------
 Once the tail currents were right, S1 alone drooped 0.167 V in fast mode and 0.180 V in slow
-mode, and the chain's slow gain was 25.5 dB. The parasitic capacitance of the output node is
+mode (block runs at tt), and the chain's slow gain was 25.5 dB. The parasitic capacitance of the output node is
 larger than the plan's estimate (about 80 fF), so CS = 1.19 CF overshot. CF was cut to
 12.1 um by 12.1 um and CS sized from the measured slow current (15.4 um square), which gives
 0.233 V and 0.229 V in the two modes for a stage alone.
 
 Incomplete S1 precharge in slow mode
 ------------------------------------
-In the chain, S1 drooped 0.27 V in slow mode against 0.216 V for the same stage alone with its
-coupling load, and the slow-mode gain was only 1.6 dB above the fast one. With CS switched in,
+In the chain (gain bench, tt), S1 drooped 0.27 V in slow mode against 0.216 V for the same stage
+alone with its coupling load (block run), and the slow-mode gain was only 1.6 dB above the fast one. With CS switched in,
 the 2 um precharge devices could not restore S1's outputs within the 1.5 ns precharge, so each
 window started from a residue of the previous bit. The precharge devices are now 6 um wide, and
 the chain's slow-mode gain at tt, 1.2 V, 27 C rose from 32.4 dB to 33.7 dB (gain bench).
@@ -84,7 +87,8 @@ Start-up fault not caught by the start-up row
 ---------------------------------------------
 With the start-up circuit removed from rx_bias, the core still leaves the zero-current state,
 because at low current a weak-inversion beta multiplier with K = 8 has a loop gain of about 8 and
-the mirror leakage is enough to start it. The start-up bench then reports 93 ns at tt, 427 ns at
+the mirror leakage is enough to start it. The start-up bench (``signoff sim`` on a patched copy)
+then reports 93 ns at tt, 427 ns at
 the slow corner and 47 ns at the fast corner, all inside the 500 ns row, and wake at 32 Mb/s
 stays at 758 ns at the slow corner. The fault is caught by the 4 Mb/s wake row at the slow corner
 (1188 ns against 1000 ns). The design was not changed to make the other rows catch it. The two
@@ -92,12 +96,13 @@ fault entries that are not caught are listed in signoff/pending.
 
 Leakage of the beta multiplier's large device
 ---------------------------------------------
-The 64 um NMOS of the beta multiplier leaked about 280 nA at ff, 85 C with EN low. An EN switch
+In block runs of rx_bias, the 64 um NMOS of the beta multiplier leaked about 280 nA at ff, 85 C
+with EN low. An EN switch
 in series with it stacks it when off. At ff and 85 C a long sg13_lv NMOS also leaks more per um
 than a short one (12 nA/um at L = 1 um against 1.9 nA/um at 0.13 um), so the devices that are
 off in power-down use short channels.
 
 Sampler offset from its latch load
 ----------------------------------
-With the StrongARM outputs driving the NAND latch directly, the gate load depended on the stored
-state and the sampler's offset exceeded 2 mV. Small inverters now buffer each StrongARM output.
+In block runs of rx_sampler, with the StrongARM outputs driving the NAND latch directly, the gate
+load depended on the stored state and the sampler's offset exceeded 2 mV. Small inverters now buffer each StrongARM output.

@@ -51,14 +51,14 @@ def gain(path, out):
     if not all(rows.values()):
         raise ValueError(f"{path}: no gain rows")
     pyplot = _pyplot()
-    figure, axis = pyplot.subplots(figsize=(6.4, 3.4))
+    figure, axis = pyplot.subplots(figsize=(6.4, 3.6))
     labels = [where for where, _ in rows["gain_fast"]]
     position = np.arange(len(labels))
     axis.bar(position - 0.2, [value for _, value in rows["gain_fast"]], 0.4, label="32 Mb/s")
     axis.bar(position + 0.2, [dict(rows["gain_slow"]).get(where, np.nan) for where in labels], 0.4, label="4 Mb/s")
     axis.axhline(24, color="tab:blue", linestyle=":")
     axis.axhline(30, color="tab:orange", linestyle=":")
-    axis.set_xticks(position, [label.replace(" temp=", "\n").replace(" vdd=", " C ") + " V" for label in labels],
+    axis.set_xticks(position, [label.replace(" temp=", "\n").replace(" vdd=", " C\n") + " V" for label in labels],
                     fontsize=6)
     axis.set_ylabel("gain (dB)")
     axis.legend(fontsize=7)
