@@ -14,8 +14,10 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 ifeq ($(MODE),fast)
 CHAIN := chain_fast
+NOISE_FIGURE := input_uv
 else ifeq ($(MODE),slow)
 CHAIN := chain_slow
+NOISE_FIGURE := slow_uv
 else
 $(error MODE is fast or slow)
 endif
@@ -38,14 +40,10 @@ corners: netlists stimuli
 	signoff sim $(CONFIG) $(CHAIN)
 	@for log in $(RUNS).$(CHAIN)/spec/$(CHAIN)/*/post.log; do echo "$$log"; cat "$$log"; done
 
-# .noise estimate of S1 in the mode's window; the noise row's limit is at 32 Mb/s,
-# so its verdict is ignored in slow mode
-noise: netlists
-ifeq ($(MODE),fast)
-	signoff sim $(CONFIG) noise --corner tt --at mode=1
-else
-	-signoff sim $(CONFIG) noise --corner tt --at mode=0
-endif
+# .noise estimates of S1 in both windows; the row judges the 32 Mb/s one (input_uv) alone
+noise: netlists | $(VENV)/bin/python
+	signoff sim $(CONFIG) noise --corner tt
+	@grep -h "$(NOISE_FIGURE)" $(RUNS).noise/spec/noise/*/post.log
 
 test: | $(VENV)/bin/python
 	python3 -m pytest -q -p no:cacheprovider tests

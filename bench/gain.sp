@@ -5,7 +5,7 @@ volley_rx gain bench
 
 .param per=31.25n mode=1
 .param tclk0={ceil(400n/per)*per} amp=1m edge=0.5n
-.csparam per={per} tclk0={tclk0} amp={amp}
+.csparam per={per} tclk0={tclk0} amp={amp} vhalf={vdd/2}
 
 vdd vdd 0 {vdd}
 * enable after an operating point with every stage in precharge
@@ -25,22 +25,28 @@ cpadp rxp 0 200f
 cpadn rxn 0 200f
 
 xdut vdd 0 rxp rxn clk en mode dout volley_rx
+* DOUT into a kit gate input over a wire
+xwdout dout 0 cparasitic C=20f
+xload dout_b dout vdd 0 sg13g2_inv_1
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
+save v(clk) v(xdut.int2) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
 
 * fast mode: bit 4 is +, bit 5 is -, each read at the end of its S2 window
 let tstop = tclk0 + 7*per
 tran 0.5n $&tstop
 let diff = v(xdut.s2p) - v(xdut.s2n)
-let tp = tclk0 + 5*per - 0.05n
-let tn = tclk0 + 6*per - 0.05n
-meas tran dpf find diff at=$&tp
-meas tran dnf find diff at=$&tn
-meas tran cpf find v(xdut.s2p) at=$&tn
-meas tran cnf find v(xdut.s2n) at=$&tn
+* each S2 window ends at the fall of INT2, a gate delay after the clock rise
+let tfrom = tclk0 + 4.75*per
+meas tran tpf when v(xdut.int2)=$&vhalf fall=1 td=$&tfrom
+let tfrom = tclk0 + 5.75*per
+meas tran tnf when v(xdut.int2)=$&vhalf fall=1 td=$&tfrom
+meas tran dpf find diff at=$&tpf
+meas tran dnf find diff at=$&tnf
+meas tran cpf find v(xdut.s2p) at=$&tnf
+meas tran cnf find v(xdut.s2n) at=$&tnf
 let fast_db = 20*log10(abs(dpf-dnf)/amp)
 let cm_fast_v = (cpf+cnf)/2
 if (dpf - dnf) <= 0
@@ -52,16 +58,19 @@ wrdata waves_fast.txt v(clk) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
 alterparam per=250n
 alterparam mode=0
 reset
-save v(clk) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
+save v(clk) v(xdut.int2) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
 let tstop = tclk0 + 7*per
 tran 2n $&tstop
 let diff = v(xdut.s2p) - v(xdut.s2n)
-let tp = tclk0 + 5*per - 0.05n
-let tn = tclk0 + 6*per - 0.05n
-meas tran dps find diff at=$&tp
-meas tran dns find diff at=$&tn
-meas tran cps find v(xdut.s2p) at=$&tn
-meas tran cns find v(xdut.s2n) at=$&tn
+* each S2 window ends at the fall of INT2, a gate delay after the clock rise
+let tfrom = tclk0 + 4.75*per
+meas tran tps when v(xdut.int2)=$&vhalf fall=1 td=$&tfrom
+let tfrom = tclk0 + 5.75*per
+meas tran tns when v(xdut.int2)=$&vhalf fall=1 td=$&tfrom
+meas tran dps find diff at=$&tps
+meas tran dns find diff at=$&tns
+meas tran cps find v(xdut.s2p) at=$&tns
+meas tran cns find v(xdut.s2n) at=$&tns
 let slow_db = 20*log10(abs(dps-dns)/amp)
 let cm_slow_v = (cps+cns)/2
 if (dps - dns) <= 0

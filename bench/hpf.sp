@@ -4,6 +4,7 @@ volley_rx input coupling corner
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vint int 0 {vdd}
+vint_n int_n 0 0
 vpre pre_n 0 0
 vfast fast 0 {vdd}
 vslow slow 0 0
@@ -19,7 +20,7 @@ rcm sig_n 0 1g
 
 xin vdd 0 rxp rxn g1p g1n vcm2 vcas rx_input_bias
 xbias vdd 0 en vbn rx_bias
-xs1 vdd 0 g1p g1n s1p s1n pre_n int fast slow vbn vcas rx_integrator
+xs1 vdd 0 g1p g1n s1p s1n pre_n int fast slow vbn vcas int_n rx_integrator
 
 .control
 ac dec 50 10 10meg

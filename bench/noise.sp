@@ -7,6 +7,7 @@ volley_rx input-referred noise estimate
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vint int 0 {vdd}
+vint_n int_n 0 0
 vpre pre_n 0 {vdd}
 vfast fast 0 {mode*vdd}
 vslow slow 0 {(1-mode)*vdd}
@@ -21,7 +22,7 @@ rcm sig_n 0 1g
 
 xin vdd 0 rxp rxn g1p g1n vcm2 vcas rx_input_bias
 xbias vdd 0 en vbn rx_bias
-xs1 vdd 0 g1p g1n s1p s1n pre_n int fast slow vbn vcas rx_integrator
+xs1 vdd 0 g1p g1n s1p s1n pre_n int fast slow vbn vcas int_n rx_integrator
 
 * outputs frozen at mid-window
 vhold hold 0 {vmid}
@@ -31,6 +32,10 @@ hout out 0 poly(2) vop von 0 1 -1
 rout out 0 1g
 
 .control
+set wr_singlescale
+set wr_vecnames
+
+* 32 Mb/s, then 4 Mb/s with the base devices alone
 op
 print v(vbn) v(s1p) v(xs1.pp) v(xs1.tailx)
 if v(vbn) < 0.15
@@ -39,9 +44,19 @@ if v(vbn) < 0.15
 end
 noise v(out) vsig dec 20 1k 10g
 setplot noise1
-set wr_singlescale
-set wr_vecnames
-wrdata noise.txt inoise_spectrum
+wrdata noise_fast.txt inoise_spectrum
+
+alterparam mode=0
+reset
+op
+print v(vbn) v(s1p) v(xs1.pp) v(xs1.tailx)
+if v(vbn) < 0.15
+  echo "the bias did not start in the operating point"
+  quit 1
+end
+noise v(out) vsig dec 20 1k 10g
+setplot noise3
+wrdata noise_slow.txt inoise_spectrum
 .endc
 
 .end

@@ -23,10 +23,10 @@ vload vload 0 {vdd}
 vload_ramp vload_ramp 0 pwl(0 0 {tramp0} 0 {tramp0+tramp} {vdd})
 vin in 0 0.47
 vcas cas 0 0.9
-xs1_en vload 0 in in s1p_en s1n_en vload vload vload 0 vbn_en cas rx_integrator
-xs2_en vload 0 in in s2p_en s2n_en vload vload vload 0 vbn_en cas rx_integrator
-xs1_ramp vload_ramp 0 in in s1p_ramp s1n_ramp vload_ramp vload_ramp vload_ramp 0 vbn_ramp cas rx_integrator
-xs2_ramp vload_ramp 0 in in s2p_ramp s2n_ramp vload_ramp vload_ramp vload_ramp 0 vbn_ramp cas rx_integrator
+xs1_en vload 0 in in s1p_en s1n_en vload vload vload 0 vbn_en cas 0 rx_integrator
+xs2_en vload 0 in in s2p_en s2n_en vload vload vload 0 vbn_en cas 0 rx_integrator
+xs1_ramp vload_ramp 0 in in s1p_ramp s1n_ramp vload_ramp vload_ramp vload_ramp 0 vbn_ramp cas 0 rx_integrator
+xs2_ramp vload_ramp 0 in in s2p_ramp s2n_ramp vload_ramp vload_ramp vload_ramp 0 vbn_ramp cas 0 rx_integrator
 
 .control
 save i(vdd_en) i(vdd_ramp)

@@ -4,15 +4,15 @@
 
 * bias and phases
 xbias VDD VSS EN VBN rx_bias
-xclk VDD VSS CLK EN MODE PRE1_N INT1 PRE2_N INT2 SCLK FCLK FAST SLOW rx_clkgen
+xclk VDD VSS CLK EN MODE PRE1_N INT1 PRE2_N INT2 SCLK FCLK FAST SLOW INT1_N INT2_N rx_clkgen
 
 * input coupling and tap chain, always on
 xin VDD VSS RXP RXN G1P G1N VCM2 VCAS rx_input_bias
 
 * first stage, coupling, second stage
-xs1 VDD VSS G1P G1N S1P S1N PRE1_N INT1 FAST SLOW VBN VCAS rx_integrator
+xs1 VDD VSS G1P G1N S1P S1N PRE1_N INT1 FAST SLOW VBN VCAS INT1_N rx_integrator
 xcpl VDD VSS S1P S1N G2P G2N VCM2 PRE1_N rx_couple
-xs2 VDD VSS G2P G2N S2P S2N PRE2_N INT2 FAST SLOW VBN VCAS rx_integrator
+xs2 VDD VSS G2P G2N S2P S2N PRE2_N INT2 FAST SLOW VBN VCAS INT2_N rx_integrator
 
 * decision
 xsa VDD VSS S2P S2N SCLK Q QN rx_sampler

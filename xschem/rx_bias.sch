@@ -101,8 +101,8 @@ C {lab_pin.sym} -60 -760 0 0 {name=p25 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} -20 -760 0 1 {name=p26 sig_type=std_logic lab=VDD}
 T {two fingers of m3: 2 uA} 30 -770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -40 -560 0 0 {name=M6
-l=1u
-w=4u
+l=2u
+w=8u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -112,7 +112,7 @@ C {lab_pin.sym} -20 -590 0 1 {name=p27 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} -20 -530 0 1 {name=p28 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -60 -560 0 0 {name=p29 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} -20 -560 0 1 {name=p30 sig_type=std_logic lab=VSS}
-T {4u/1u in four fingers: 2 uA, fingered as the 1u tail units} 30 -570 0 0 0.2 0.2 {}
+T {8u/2u in four fingers: 2 uA, fingered as the 2u/2u tail units} 30 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -20 -400 0 0 {name=C1
 model=cap_cmim
 w=33e-6

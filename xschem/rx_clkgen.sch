@@ -30,6 +30,8 @@ C {opin.sym} -1000 -470 0 0 {name=p12 lab=FAST}
 C {lab_pin.sym} -1000 -470 0 1 {name=l23 sig_type=std_logic lab=FAST}
 C {opin.sym} -1000 -440 0 0 {name=p13 lab=SLOW}
 C {lab_pin.sym} -1000 -440 0 1 {name=l25 sig_type=std_logic lab=SLOW}
+C {opin.sym} -1000 -410 0 0 {name=p14 lab=INT1_N}
+C {opin.sym} -1000 -380 0 0 {name=p15 lab=INT2_N}
 T {input gate} 0 -300 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l28 sig_type=std_logic lab=VDD}
@@ -125,54 +127,54 @@ C {lab_pin.sym} 1420 760 0 1 {name=l117 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 730 0 1 {name=l118 sig_type=std_logic lab=VSS}
 T {fanout of one gate} 1460 750 0 0 0.2 0.2 {}
 T {phases} 3000 -300 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -200 0 0 {name=M15 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -200 0 0 {name=M15 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -230 0 1 {name=l122 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2980 -200 0 0 {name=l123 sig_type=std_logic lab=clk_en}
-C {lab_pin.sym} 3020 -170 0 1 {name=l124 sig_type=std_logic lab=int1_n}
+C {lab_pin.sym} 3020 -170 0 1 {name=l124 sig_type=std_logic lab=INT1_N}
 C {lab_pin.sym} 3020 -200 0 1 {name=l125 sig_type=std_logic lab=VDD}
-T {drives int1 and pre2_n} 3060 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3440 -200 0 0 {name=M16 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives INT1, pre2_n and the S1 steering switches} 3060 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3440 -200 0 0 {name=M16 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3460 -230 0 1 {name=l128 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3420 -200 0 0 {name=l129 sig_type=std_logic lab=clkd}
-C {lab_pin.sym} 3460 -170 0 1 {name=l130 sig_type=std_logic lab=int1_n}
+C {lab_pin.sym} 3460 -170 0 1 {name=l130 sig_type=std_logic lab=INT1_N}
 C {lab_pin.sym} 3460 -200 0 1 {name=l131 sig_type=std_logic lab=VDD}
-T {drives int1 and pre2_n} 3500 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -70 0 0 {name=M17 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 -100 0 1 {name=l134 sig_type=std_logic lab=int1_n}
+T {drives INT1, pre2_n and the S1 steering switches} 3500 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -70 0 0 {name=M17 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -100 0 1 {name=l134 sig_type=std_logic lab=INT1_N}
 C {lab_pin.sym} 2980 -70 0 0 {name=l135 sig_type=std_logic lab=clk_en}
 C {lab_pin.sym} 3020 -40 0 1 {name=l136 sig_type=std_logic lab=int1_stack}
 C {lab_pin.sym} 3020 -70 0 1 {name=l137 sig_type=std_logic lab=VSS}
-T {drives int1 and pre2_n} 3060 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 60 0 0 {name=M18 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives INT1, pre2_n and the S1 steering switches} 3060 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 60 0 0 {name=M18 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 30 0 1 {name=l140 sig_type=std_logic lab=int1_stack}
 C {lab_pin.sym} 2980 60 0 0 {name=l141 sig_type=std_logic lab=clkd}
 C {lab_pin.sym} 3020 90 0 1 {name=l142 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3020 60 0 1 {name=l143 sig_type=std_logic lab=VSS}
-T {drives int1 and pre2_n} 3060 80 0 0 0.2 0.2 {}
+T {drives INT1, pre2_n and the S1 steering switches} 3060 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 200 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 170 0 1 {name=l146 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2980 200 0 0 {name=l147 sig_type=std_logic lab=clk_en}
 C {lab_pin.sym} 3020 230 0 1 {name=l148 sig_type=std_logic lab=pre1}
 C {lab_pin.sym} 3020 200 0 1 {name=l149 sig_type=std_logic lab=VDD}
-T {mirrors int1_n} 3060 220 0 0 0.2 0.2 {}
+T {mirrors INT1_N} 3060 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3440 200 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3460 170 0 1 {name=l152 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3420 200 0 0 {name=l153 sig_type=std_logic lab=clkd_n}
 C {lab_pin.sym} 3460 230 0 1 {name=l154 sig_type=std_logic lab=pre1}
 C {lab_pin.sym} 3460 200 0 1 {name=l155 sig_type=std_logic lab=VDD}
-T {mirrors int1_n} 3500 220 0 0 0.2 0.2 {}
+T {mirrors INT1_N} 3500 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 330 0 0 {name=M21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 300 0 1 {name=l158 sig_type=std_logic lab=pre1}
 C {lab_pin.sym} 2980 330 0 0 {name=l159 sig_type=std_logic lab=clk_en}
 C {lab_pin.sym} 3020 360 0 1 {name=l160 sig_type=std_logic lab=pre1_stack}
 C {lab_pin.sym} 3020 330 0 1 {name=l161 sig_type=std_logic lab=VSS}
-T {mirrors int1_n} 3060 350 0 0 0.2 0.2 {}
+T {mirrors INT1_N} 3060 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 460 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 430 0 1 {name=l164 sig_type=std_logic lab=pre1_stack}
 C {lab_pin.sym} 2980 460 0 0 {name=l165 sig_type=std_logic lab=clkd_n}
 C {lab_pin.sym} 3020 490 0 1 {name=l166 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3020 460 0 1 {name=l167 sig_type=std_logic lab=VSS}
-T {mirrors int1_n} 3060 480 0 0 0.2 0.2 {}
+T {mirrors INT1_N} 3060 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 600 0 0 {name=M23 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 570 0 1 {name=l170 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2980 600 0 0 {name=l171 sig_type=std_logic lab=pre1}
@@ -199,7 +201,7 @@ C {lab_pin.sym} 3020 860 0 1 {name=l191 sig_type=std_logic lab=VSS}
 T {en low holds the precharge} 3060 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1000 0 0 {name=M27 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 970 0 1 {name=l194 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2980 1000 0 0 {name=l195 sig_type=std_logic lab=int1_n}
+C {lab_pin.sym} 2980 1000 0 0 {name=l195 sig_type=std_logic lab=INT1_N}
 C {lab_pin.sym} 3020 1030 0 1 {name=l196 sig_type=std_logic lab=pre2_en}
 C {lab_pin.sym} 3020 1000 0 1 {name=l197 sig_type=std_logic lab=VDD}
 T {en low holds the precharge} 3060 1020 0 0 0.2 0.2 {}
@@ -211,7 +213,7 @@ C {lab_pin.sym} 3460 1000 0 1 {name=l203 sig_type=std_logic lab=VDD}
 T {en low holds the precharge} 3500 1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1130 0 0 {name=M29 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 1100 0 1 {name=l206 sig_type=std_logic lab=pre2_en}
-C {lab_pin.sym} 2980 1130 0 0 {name=l207 sig_type=std_logic lab=int1_n}
+C {lab_pin.sym} 2980 1130 0 0 {name=l207 sig_type=std_logic lab=INT1_N}
 C {lab_pin.sym} 3020 1160 0 1 {name=l208 sig_type=std_logic lab=pre2_en_stack}
 C {lab_pin.sym} 3020 1130 0 1 {name=l209 sig_type=std_logic lab=VSS}
 T {en low holds the precharge} 3060 1150 0 0 0.2 0.2 {}
@@ -221,40 +223,40 @@ C {lab_pin.sym} 2980 1260 0 0 {name=l213 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 3020 1290 0 1 {name=l214 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3020 1260 0 1 {name=l215 sig_type=std_logic lab=VSS}
 T {en low holds the precharge} 3060 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1400 0 0 {name=M31 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1400 0 0 {name=M31 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 1370 0 1 {name=l218 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2980 1400 0 0 {name=l219 sig_type=std_logic lab=clk_en_n}
-C {lab_pin.sym} 3020 1430 0 1 {name=l220 sig_type=std_logic lab=int2_n}
+C {lab_pin.sym} 3020 1430 0 1 {name=l220 sig_type=std_logic lab=INT2_N}
 C {lab_pin.sym} 3020 1400 0 1 {name=l221 sig_type=std_logic lab=VDD}
-T {same depth as pre2_n} 3060 1420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3440 1400 0 0 {name=M32 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {same depth as pre2_n; drives INT2 and the S2 steering switches} 3060 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3440 1400 0 0 {name=M32 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3460 1370 0 1 {name=l224 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3420 1400 0 0 {name=l225 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 3460 1430 0 1 {name=l226 sig_type=std_logic lab=int2_n}
+C {lab_pin.sym} 3460 1430 0 1 {name=l226 sig_type=std_logic lab=INT2_N}
 C {lab_pin.sym} 3460 1400 0 1 {name=l227 sig_type=std_logic lab=VDD}
-T {same depth as pre2_n} 3500 1420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1530 0 0 {name=M33 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 1500 0 1 {name=l230 sig_type=std_logic lab=int2_n}
+T {same depth as pre2_n; drives INT2 and the S2 steering switches} 3500 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1530 0 0 {name=M33 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 1500 0 1 {name=l230 sig_type=std_logic lab=INT2_N}
 C {lab_pin.sym} 2980 1530 0 0 {name=l231 sig_type=std_logic lab=clk_en_n}
 C {lab_pin.sym} 3020 1560 0 1 {name=l232 sig_type=std_logic lab=int2_stack}
 C {lab_pin.sym} 3020 1530 0 1 {name=l233 sig_type=std_logic lab=VSS}
-T {same depth as pre2_n} 3060 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1660 0 0 {name=M34 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same depth as pre2_n; drives INT2 and the S2 steering switches} 3060 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1660 0 0 {name=M34 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 1630 0 1 {name=l236 sig_type=std_logic lab=int2_stack}
 C {lab_pin.sym} 2980 1660 0 0 {name=l237 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 3020 1690 0 1 {name=l238 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3020 1660 0 1 {name=l239 sig_type=std_logic lab=VSS}
-T {same depth as pre2_n} 3060 1680 0 0 0.2 0.2 {}
+T {same depth as pre2_n; drives INT2 and the S2 steering switches} 3060 1680 0 0 0.2 0.2 {}
 T {drivers} 4400 -300 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4400 -200 0 0 {name=M35 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4420 -230 0 1 {name=l243 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 4380 -200 0 0 {name=l244 sig_type=std_logic lab=int1_n}
+C {lab_pin.sym} 4380 -200 0 0 {name=l244 sig_type=std_logic lab=INT1_N}
 C {lab_pin.sym} 4420 -170 0 1 {name=l245 sig_type=std_logic lab=INT1}
 C {lab_pin.sym} 4420 -200 0 1 {name=l246 sig_type=std_logic lab=VDD}
 T {35 fF in 150 ps at ss} 4460 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -70 0 0 {name=M36 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4420 -100 0 1 {name=l249 sig_type=std_logic lab=INT1}
-C {lab_pin.sym} 4380 -70 0 0 {name=l250 sig_type=std_logic lab=int1_n}
+C {lab_pin.sym} 4380 -70 0 0 {name=l250 sig_type=std_logic lab=INT1_N}
 C {lab_pin.sym} 4420 -40 0 1 {name=l251 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4420 -70 0 1 {name=l252 sig_type=std_logic lab=VSS}
 T {35 fF in 150 ps at ss} 4460 -50 0 0 0.2 0.2 {}
@@ -284,13 +286,13 @@ C {lab_pin.sym} 4420 730 0 1 {name=l276 sig_type=std_logic lab=VSS}
 T {30 fF in 150 ps at ss} 4460 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4400 1000 0 0 {name=M41 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4420 970 0 1 {name=l279 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 4380 1000 0 0 {name=l280 sig_type=std_logic lab=int2_n}
+C {lab_pin.sym} 4380 1000 0 0 {name=l280 sig_type=std_logic lab=INT2_N}
 C {lab_pin.sym} 4420 1030 0 1 {name=l281 sig_type=std_logic lab=INT2}
 C {lab_pin.sym} 4420 1000 0 1 {name=l282 sig_type=std_logic lab=VDD}
 T {35 fF in 150 ps at ss} 4460 1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 1130 0 0 {name=M42 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4420 1100 0 1 {name=l285 sig_type=std_logic lab=INT2}
-C {lab_pin.sym} 4380 1130 0 0 {name=l286 sig_type=std_logic lab=int2_n}
+C {lab_pin.sym} 4380 1130 0 0 {name=l286 sig_type=std_logic lab=INT2_N}
 C {lab_pin.sym} 4420 1160 0 1 {name=l287 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4420 1130 0 1 {name=l288 sig_type=std_logic lab=VSS}
 T {35 fF in 150 ps at ss} 4460 1150 0 0 0.2 0.2 {}
@@ -389,3 +391,11 @@ C {sg13g2_pr/cap_cpara.sym} 8300 50 0 0 {name=C9 model=cparasitic C=10f spicepre
 C {lab_pin.sym} 8300 20 0 1 {name=l382 sig_type=std_logic lab=SLOW}
 C {lab_pin.sym} 8300 80 0 1 {name=l383 sig_type=std_logic lab=VSS}
 T {wire load} 8320 75 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 8300 200 0 0 {name=C10 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 8300 170 0 1 {name=l384 sig_type=std_logic lab=INT1_N}
+C {lab_pin.sym} 8300 230 0 1 {name=l385 sig_type=std_logic lab=VSS}
+T {wire load} 8320 225 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 8900 200 0 0 {name=C11 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 8900 170 0 1 {name=l386 sig_type=std_logic lab=INT2_N}
+C {lab_pin.sym} 8900 230 0 1 {name=l387 sig_type=std_logic lab=VSS}
+T {wire load} 8920 225 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -110 80 -110 {}
-L 4 -80 110 80 110 {}
-L 4 -80 -110 -80 110 {}
-L 4 80 -110 80 110 {}
+L 4 -80 150 80 150 {}
+L 4 -80 -110 -80 150 {}
+L 4 80 -110 80 150 {}
 L 4 -100 -90 -80 -90 {}
 T {CLK} -75 -96 0 0 0.2 0.2 {}
 L 4 -100 -70 -80 -70 {}
@@ -37,6 +37,10 @@ L 4 80 70 100 70 {}
 T {FAST} 75 64 0 1 0.2 0.2 {}
 L 4 80 90 100 90 {}
 T {SLOW} 75 84 0 1 0.2 0.2 {}
+L 4 80 110 100 110 {}
+T {INT1_N} 75 104 0 1 0.2 0.2 {}
+L 4 80 130 100 130 {}
+T {INT2_N} 75 124 0 1 0.2 0.2 {}
 B 5 97.5 -92.5 102.5 -87.5 {name=VDD dir=inout}
 B 5 97.5 -72.5 102.5 -67.5 {name=VSS dir=inout}
 B 5 -102.5 -92.5 -97.5 -87.5 {name=CLK dir=in}
@@ -50,5 +54,7 @@ B 5 97.5 27.5 102.5 32.5 {name=SCLK dir=out}
 B 5 97.5 47.5 102.5 52.5 {name=FCLK dir=out}
 B 5 97.5 67.5 102.5 72.5 {name=FAST dir=out}
 B 5 97.5 87.5 102.5 92.5 {name=SLOW dir=out}
-T {@symname} -60 115 0 0 0.25 0.25 {}
+B 5 97.5 107.5 102.5 112.5 {name=INT1_N dir=out}
+B 5 97.5 127.5 102.5 132.5 {name=INT2_N dir=out}
+T {@symname} -60 155 0 0 0.25 0.25 {}
 T {@name} -60 -135 0 0 0.25 0.25 {}

@@ -38,14 +38,14 @@ C {lab_pin.sym} 0 830 0 0 {name=l19 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 0 890 0 0 {name=l20 sig_type=std_logic lab=VSS}
 T {gate wiring} 90 840 0 0 0.25 0.25 {}
 T {divider chain} 540 -40 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 600 60 0 0 {name=RD1 w=0.5u l=1572u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 60 0 0 {name=RD1 w=0.5u l=1854u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 30 0 0 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 600 90 0 0 {name=l22 sig_type=std_logic lab=VCAS}
-T {0.82 Mohm: VCAS at k 0.75, for the cross tail at ss, -20 C} 690 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 600 220 0 0 {name=RD2 w=0.5u l=1383u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {0.96 Mohm: VCAS at k 0.705, between the cross tail at ss, -20 C and the cascode at ff, 85 C} 690 40 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 600 220 0 0 {name=RD2 w=0.5u l=1101u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 190 0 0 {name=l23 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 600 250 0 0 {name=l24 sig_type=std_logic lab=VCM2}
-T {0.72 Mohm: VCM2 at k 0.53} 690 200 0 0 0.25 0.25 {}
+T {0.57 Mohm: VCM2 at k 0.53} 690 200 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 600 380 0 0 {name=RD3 w=0.5u l=1760u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 350 0 0 {name=l25 sig_type=std_logic lab=VCM2}
 C {lab_pin.sym} 600 410 0 0 {name=l26 sig_type=std_logic lab=VCM1}

@@ -16,6 +16,7 @@ C {ipin.sym} -400 -260 0 0 {name=p9 lab=FAST}
 C {ipin.sym} -400 -220 0 0 {name=p10 lab=SLOW}
 C {ipin.sym} -400 -180 0 0 {name=p11 lab=VBN}
 C {ipin.sym} -400 -140 0 0 {name=p12 lab=VCAS}
+C {ipin.sym} -400 -100 0 0 {name=p13 lab=INT_N}
 T {precharge and integration caps} -60 -40 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 60 0 0 {name=MPP l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l13 sig_type=std_logic lab=VDD}
@@ -29,19 +30,19 @@ C {lab_pin.sym} -20 220 0 1 {name=l18 sig_type=std_logic lab=PRE_N}
 C {lab_pin.sym} 20 250 0 0 {name=l19 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 20 220 0 0 {name=l20 sig_type=std_logic lab=VDD}
 T {as MPP} 90 200 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 380 0 0 {name=CFP model=cap_cmim w=12.1u l=12.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 380 0 0 {name=CFP model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 350 0 0 {name=l21 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 0 410 0 0 {name=l22 sig_type=std_logic lab=VSS}
-T {222 fF: with 80 fF of devices and wiring, 4.7 uA over 14.1 ns droops 0.22 V} 90 360 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 540 0 0 {name=CFN model=cap_cmim w=12.1u l=12.1u m=1 spiceprefix=X}
+T {150 fF: with about 80 fF of devices, 4 uA over 14.1 ns droops 0.2 V at tt; sized for 0.25 V of cascode headroom at ff, 1.08 V, 85 C} 90 360 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 540 0 0 {name=CFN model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 510 0 0 {name=l23 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 0 570 0 0 {name=l24 sig_type=std_logic lab=VSS}
 T {as CFP} 90 520 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=CSP model=cap_cmim w=15.4u l=15.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=CSP model=cap_cmim w=13.2u l=13.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 670 0 0 {name=l25 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 0 730 0 0 {name=l26 sig_type=std_logic lab=CSBP}
-T {358 fF: a quarter of the current over 8.8 times the window} 90 680 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 860 0 0 {name=CSN model=cap_cmim w=15.4u l=15.4u m=1 spiceprefix=X}
+T {261 fF: a quarter of the current over 8.8 times the window; slow-mode S1 binds the cascode headroom at ff, 1.08 V, 85 C} 90 680 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 860 0 0 {name=CSN model=cap_cmim w=13.2u l=13.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 830 0 0 {name=l27 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 0 890 0 0 {name=l28 sig_type=std_logic lab=CSBN}
 T {as CSP} 90 840 0 0 0.25 0.25 {}
@@ -57,54 +58,38 @@ C {lab_pin.sym} -20 1180 0 1 {name=l34 sig_type=std_logic lab=SLOW}
 C {lab_pin.sym} 20 1210 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1180 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {as MCSP} 90 1160 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1340 0 0 {name=CWOP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 1310 0 0 {name=l37 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 0 1370 0 0 {name=l38 sig_type=std_logic lab=VSS}
-T {output wiring} 90 1320 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1500 0 0 {name=CWON model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 1470 0 0 {name=l39 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 0 1530 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {output wiring} 90 1480 0 0 0.25 0.25 {}
 T {cascodes} 540 -40 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=M5P l=2u w=0.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 30 0 0 {name=l41 sig_type=std_logic lab=OUTP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=M5P l=2.5u w=0.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 30 0 0 {name=l41 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 580 60 0 1 {name=l42 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 620 90 0 0 {name=l43 sig_type=std_logic lab=PP}
 C {lab_pin.sym} 620 60 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {1.25 uA at 4 uA/sq; L 2u and 1.3 um2 for slow-mode matching} 690 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 220 0 0 {name=M5N l=2u w=0.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 190 0 0 {name=l45 sig_type=std_logic lab=OUTN}
+T {1 uA at 3.8 uA/sq in slow mode; L 2.5u lowers gm5 for a loop gain near 0.55 and gives 1.6 um2 for matching} 690 40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 220 0 0 {name=M5N l=2.5u w=0.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 190 0 0 {name=l45 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 580 220 0 1 {name=l46 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 620 250 0 0 {name=l47 sig_type=std_logic lab=PN}
 C {lab_pin.sym} 620 220 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {as M5P} 690 200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 380 0 0 {name=M5PF l=2u w=1.95u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 350 0 0 {name=l49 sig_type=std_logic lab=OUTP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 380 0 0 {name=M5PF l=2.5u w=1.95u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 350 0 0 {name=l49 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 580 380 0 1 {name=l50 sig_type=std_logic lab=VCASF}
 C {lab_pin.sym} 620 410 0 0 {name=l51 sig_type=std_logic lab=PP}
 C {lab_pin.sym} 620 380 0 0 {name=l52 sig_type=std_logic lab=VSS}
 T {three fingers of M5P, on in fast mode} 690 360 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 540 0 0 {name=M5NF l=2u w=1.95u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 510 0 0 {name=l53 sig_type=std_logic lab=OUTN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 540 0 0 {name=M5NF l=2.5u w=1.95u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 510 0 0 {name=l53 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 580 540 0 1 {name=l54 sig_type=std_logic lab=VCASF}
 C {lab_pin.sym} 620 570 0 0 {name=l55 sig_type=std_logic lab=PN}
 C {lab_pin.sym} 620 540 0 0 {name=l56 sig_type=std_logic lab=VSS}
 T {as M5PF} 690 520 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 600 700 0 0 {name=CWPP model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 600 670 0 0 {name=l57 sig_type=std_logic lab=PP}
-C {lab_pin.sym} 600 730 0 0 {name=l58 sig_type=std_logic lab=VSS}
-T {cascode source, drawn short} 690 680 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 600 860 0 0 {name=CWPN model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 600 830 0 0 {name=l59 sig_type=std_logic lab=PN}
-C {lab_pin.sym} 600 890 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {cascode source, drawn short} 690 840 0 0 0.25 0.25 {}
 T {input pair} 1140 -40 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 60 0 0 {name=M1P l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 0 {name=l61 sig_type=std_logic lab=PN}
 C {lab_pin.sym} 1180 60 0 1 {name=l62 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 1220 90 0 0 {name=l63 sig_type=std_logic lab=TAILI}
 C {lab_pin.sym} 1220 60 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {4 uA at 0.2 uA/sq, gm/Id 26; 20 um2 for 1 mV offset} 1290 40 0 0 0.25 0.25 {}
+T {3 uA at 0.15 uA/sq, weak inversion; 20 um2 for 1 mV offset} 1290 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 220 0 0 {name=M1N l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 190 0 0 {name=l65 sig_type=std_logic lab=PP}
 C {lab_pin.sym} 1180 220 0 1 {name=l66 sig_type=std_logic lab=INN}
@@ -112,69 +97,51 @@ C {lab_pin.sym} 1220 250 0 0 {name=l67 sig_type=std_logic lab=TAILI}
 C {lab_pin.sym} 1220 220 0 0 {name=l68 sig_type=std_logic lab=VSS}
 T {as M1P} 1290 200 0 0 0.25 0.25 {}
 T {cross-coupled pair} 1740 -40 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 60 0 0 {name=M3B l=1u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 60 0 0 {name=M3B l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 30 0 0 {name=l69 sig_type=std_logic lab=PN}
 C {lab_pin.sym} 1780 60 0 1 {name=l70 sig_type=std_logic lab=PP}
 C {lab_pin.sym} 1820 90 0 0 {name=l71 sig_type=std_logic lab=TAILX}
 C {lab_pin.sym} 1820 60 0 0 {name=l72 sig_type=std_logic lab=VSS}
-T {0.25 uA at 0.2 uA/sq, as the input pair} 1890 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 220 0 0 {name=M4B l=1u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.25 uA at 0.1 uA/sq: low gate-source voltage for the cross tail at ss, -20 C, and 2.5 um2 for matching} 1890 40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 220 0 0 {name=M4B l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 190 0 0 {name=l73 sig_type=std_logic lab=PP}
 C {lab_pin.sym} 1780 220 0 1 {name=l74 sig_type=std_logic lab=PN}
 C {lab_pin.sym} 1820 250 0 0 {name=l75 sig_type=std_logic lab=TAILX}
 C {lab_pin.sym} 1820 220 0 0 {name=l76 sig_type=std_logic lab=VSS}
 T {as M3B} 1890 200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 380 0 0 {name=M3F l=1u w=3.75u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 380 0 0 {name=M3F l=1u w=7.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 350 0 0 {name=l77 sig_type=std_logic lab=PN}
 C {lab_pin.sym} 1780 380 0 1 {name=l78 sig_type=std_logic lab=PP}
 C {lab_pin.sym} 1820 410 0 0 {name=l79 sig_type=std_logic lab=TAILXF}
 C {lab_pin.sym} 1820 380 0 0 {name=l80 sig_type=std_logic lab=VSS}
 T {three fingers of M3B, own tail for fast mode} 1890 360 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 540 0 0 {name=M4F l=1u w=3.75u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 540 0 0 {name=M4F l=1u w=7.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 510 0 0 {name=l81 sig_type=std_logic lab=PP}
 C {lab_pin.sym} 1780 540 0 1 {name=l82 sig_type=std_logic lab=PN}
 C {lab_pin.sym} 1820 570 0 0 {name=l83 sig_type=std_logic lab=TAILXF}
 C {lab_pin.sym} 1820 540 0 0 {name=l84 sig_type=std_logic lab=VSS}
 T {as M3F} 1890 520 0 0 0.25 0.25 {}
 T {tails} 2340 -40 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 60 0 0 {name=MSI l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 30 0 0 {name=l85 sig_type=std_logic lab=TAILI}
-C {lab_pin.sym} 2380 60 0 1 {name=l86 sig_type=std_logic lab=INT}
-C {lab_pin.sym} 2420 90 0 0 {name=l87 sig_type=std_logic lab=MI}
-C {lab_pin.sym} 2420 60 0 0 {name=l88 sig_type=std_logic lab=VSS}
-T {8 uA with about 20 mV across} 2490 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 220 0 0 {name=MSX l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 190 0 0 {name=l89 sig_type=std_logic lab=TAILX}
-C {lab_pin.sym} 2380 220 0 1 {name=l90 sig_type=std_logic lab=INT}
-C {lab_pin.sym} 2420 250 0 0 {name=l91 sig_type=std_logic lab=MX}
-C {lab_pin.sym} 2420 220 0 0 {name=l92 sig_type=std_logic lab=VSS}
-T {0.5 uA} 2490 200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 380 0 0 {name=MSXF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 350 0 0 {name=l93 sig_type=std_logic lab=TAILXF}
-C {lab_pin.sym} 2380 380 0 1 {name=l94 sig_type=std_logic lab=INT}
-C {lab_pin.sym} 2420 410 0 0 {name=l95 sig_type=std_logic lab=MXF}
-C {lab_pin.sym} 2420 380 0 0 {name=l96 sig_type=std_logic lab=VSS}
-T {1.5 uA} 2490 360 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 540 0 0 {name=MTI l=1u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 510 0 0 {name=l97 sig_type=std_logic lab=MI}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 540 0 0 {name=MTI l=2u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 510 0 0 {name=l97 sig_type=std_logic lab=TAILI}
 C {lab_pin.sym} 2380 540 0 1 {name=l98 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 2420 570 0 0 {name=l99 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 540 0 0 {name=l100 sig_type=std_logic lab=VSS}
-T {four 1u units of 0.5 uA, fingered as the bias diode} 2490 520 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 700 0 0 {name=MTIF l=1u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 670 0 0 {name=l101 sig_type=std_logic lab=MI}
+T {three 2u/2u units of 0.5 uA, as the bias diode; L 2u for a smaller drain-voltage error} 2490 520 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 700 0 0 {name=MTIF l=2u w=18u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 670 0 0 {name=l101 sig_type=std_logic lab=TAILI}
 C {lab_pin.sym} 2380 700 0 1 {name=l102 sig_type=std_logic lab=VBNF}
 C {lab_pin.sym} 2420 730 0 0 {name=l103 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 700 0 0 {name=l104 sig_type=std_logic lab=VSS}
-T {twelve units, 6 uA in fast mode} 2490 680 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 860 0 0 {name=MTX l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 830 0 0 {name=l105 sig_type=std_logic lab=MX}
+T {nine units, 4.5 uA in fast mode; s3 = 0.25 with the cross tails} 2490 680 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 860 0 0 {name=MTX l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 830 0 0 {name=l105 sig_type=std_logic lab=TAILX}
 C {lab_pin.sym} 2380 860 0 1 {name=l106 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 2420 890 0 0 {name=l107 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 860 0 0 {name=l108 sig_type=std_logic lab=VSS}
 T {one unit, 0.5 uA} 2490 840 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1020 0 0 {name=MTXF l=1u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 990 0 0 {name=l109 sig_type=std_logic lab=MXF}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1020 0 0 {name=MTXF l=2u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 990 0 0 {name=l109 sig_type=std_logic lab=TAILXF}
 C {lab_pin.sym} 2380 1020 0 1 {name=l110 sig_type=std_logic lab=VBNF}
 C {lab_pin.sym} 2420 1050 0 0 {name=l111 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 1020 0 0 {name=l112 sig_type=std_logic lab=VSS}
@@ -210,11 +177,28 @@ C {lab_pin.sym} 2980 700 0 1 {name=l130 sig_type=std_logic lab=SLOW}
 C {lab_pin.sym} 3020 730 0 0 {name=l131 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3020 700 0 0 {name=l132 sig_type=std_logic lab=VSS}
 T {fast cascodes off in slow mode} 3090 680 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 3000 860 0 0 {name=CWBN model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3000 830 0 0 {name=l133 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 3000 890 0 0 {name=l134 sig_type=std_logic lab=VSS}
-T {bias wiring} 3090 840 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 3000 1020 0 0 {name=CWCA model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3000 990 0 0 {name=l135 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 3000 1050 0 0 {name=l136 sig_type=std_logic lab=VSS}
-T {bias wiring} 3090 1000 0 0 0.25 0.25 {}
+T {current steering} 3540 -40 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 60 0 0 {name=MDP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 30 0 0 {name=ls1a sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 3580 60 0 1 {name=ls1b sig_type=std_logic lab=INT_N}
+C {lab_pin.sym} 3620 90 0 0 {name=ls1c sig_type=std_logic lab=DP}
+C {lab_pin.sym} 3620 60 0 0 {name=ls1d sig_type=std_logic lab=VDD}
+T {to the output while INT is high; 5 uA with under 20 mV across} 3690 40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 220 0 0 {name=MDN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 190 0 0 {name=ls2a sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 3580 220 0 1 {name=ls2b sig_type=std_logic lab=INT_N}
+C {lab_pin.sym} 3620 250 0 0 {name=ls2c sig_type=std_logic lab=DN}
+C {lab_pin.sym} 3620 220 0 0 {name=ls2d sig_type=std_logic lab=VDD}
+T {as MDP} 3690 200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 380 0 0 {name=MVP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 350 0 0 {name=ls3a sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3580 380 0 1 {name=ls3b sig_type=std_logic lab=INT}
+C {lab_pin.sym} 3620 410 0 0 {name=ls3c sig_type=std_logic lab=DP}
+C {lab_pin.sym} 3620 380 0 0 {name=ls3d sig_type=std_logic lab=VDD}
+T {to VDD otherwise, so tails and cascode sources never stop} 3690 360 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 540 0 0 {name=MVN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 510 0 0 {name=ls4a sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3580 540 0 1 {name=ls4b sig_type=std_logic lab=INT}
+C {lab_pin.sym} 3620 570 0 0 {name=ls4c sig_type=std_logic lab=DN}
+C {lab_pin.sym} 3620 540 0 0 {name=ls4d sig_type=std_logic lab=VDD}
+T {as MVP} 3690 520 0 0 0.25 0.25 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -95 80 -95 {}
-L 4 -80 95 80 95 {}
-L 4 -80 -95 -80 95 {}
-L 4 80 -95 80 95 {}
+L 4 -80 115 80 115 {}
+L 4 -80 -95 -80 115 {}
+L 4 80 -95 80 115 {}
 L 4 -80 -75 -100 -75 {}
 T {INP} -75 -81 0 0 0.2 0.2 {}
 L 4 -80 -55 -100 -55 {}
@@ -27,6 +27,8 @@ L 4 -80 45 -100 45 {}
 T {VBN} -75 39 0 0 0.2 0.2 {}
 L 4 -80 65 -100 65 {}
 T {VCAS} -75 59 0 0 0.2 0.2 {}
+L 4 -80 85 -100 85 {}
+T {INT_N} -75 79 0 0 0.2 0.2 {}
 L 4 80 -75 100 -75 {}
 T {VDD} 75 -81 0 1 0.2 0.2 {}
 L 4 80 -55 100 -55 {}
@@ -47,5 +49,6 @@ B 5 -102.5 2.5 -97.5 7.5 {name=FAST dir=in}
 B 5 -102.5 22.5 -97.5 27.5 {name=SLOW dir=in}
 B 5 -102.5 42.5 -97.5 47.5 {name=VBN dir=in}
 B 5 -102.5 62.5 -97.5 67.5 {name=VCAS dir=in}
-T {@symname} -60 105 0 0 0.25 0.25 {}
+B 5 -102.5 82.5 -97.5 87.5 {name=INT_N dir=in}
+T {@symname} -60 125 0 0 0.25 0.25 {}
 T {@name} -60 -125 0 0 0.25 0.25 {}
