@@ -15,7 +15,7 @@ xcpl VDD VSS S1P S1N G2P G2N VCM2 PRE1_N rx_couple
 xs2 VDD VSS G2P G2N S2P S2N PRE2_N INT2 FAST SLOW VBN VCAS INT2_N rx_integrator
 
 * decision
-xsa VDD VSS S2P S2N SCLK Q QN rx_sampler
+xsa VDD VSS S2P S2N SCLK Q QN EN rx_sampler
 xff DOUT DOUT_N FCLK Q EN VDD VSS sg13g2_dfrbp_1
 
 * wiring between blocks

@@ -17,6 +17,7 @@ C {lab_pin.sym} -800 -480 0 1 {name=l9 sig_type=std_logic lab=CLK}
 C {opin.sym} -800 -450 0 0 {name=p6 lab=Q}
 C {lab_pin.sym} -800 -450 0 1 {name=l11 sig_type=std_logic lab=Q}
 C {opin.sym} -800 -420 0 0 {name=p7 lab=QN}
+C {ipin.sym} -800 -390 0 0 {name=p8 lab=EN}
 C {lab_pin.sym} -800 -420 0 1 {name=l13 sig_type=std_logic lab=QN}
 T {strongarm} -320 -700 0 0 0.4 0.4 {}
 T {reset} -320 -650 0 0 0.3 0.3 {}
@@ -183,6 +184,18 @@ T {min stack, light load} 2160 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -300 0 0 {name=M27 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -330 0 1 {name=l177 sig_type=std_logic lab=qn_stack}
 C {lab_pin.sym} 2080 -300 0 0 {name=l178 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 2120 -270 0 1 {name=l179 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 -270 0 1 {name=l179 sig_type=std_logic lab=qn_stack2}
 C {lab_pin.sym} 2120 -300 0 1 {name=l180 sig_type=std_logic lab=VSS}
 T {min stack, light load} 2160 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -180 0 0 {name=M28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 -210 0 1 {name=l181 sig_type=std_logic lab=qn_stack2}
+C {lab_pin.sym} 2080 -180 0 0 {name=l182 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 2120 -150 0 1 {name=l183 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 -180 0 1 {name=l184 sig_type=std_logic lab=VSS}
+T {EN low sets QN: the latch never rests half way while the macro is off} 2160 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -60 0 0 {name=M29 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 -90 0 1 {name=l185 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2080 -60 0 0 {name=l186 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 2120 -30 0 1 {name=l187 sig_type=std_logic lab=QN}
+C {lab_pin.sym} 2120 -60 0 1 {name=l188 sig_type=std_logic lab=VDD}
+T {third input of the QN gate} 2160 -40 0 0 0.2 0.2 {}

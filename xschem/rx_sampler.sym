@@ -8,15 +8,17 @@ V {}
 S {}
 E {}
 L 4 -80 -50 80 -50 {}
-L 4 -80 50 80 50 {}
-L 4 -80 -50 -80 50 {}
-L 4 80 -50 80 50 {}
+L 4 -80 70 80 70 {}
+L 4 -80 -50 -80 70 {}
+L 4 80 -50 80 70 {}
 L 4 -100 -30 -80 -30 {}
 T {INP} -75 -36 0 0 0.2 0.2 {}
 L 4 -100 -10 -80 -10 {}
 T {INN} -75 -16 0 0 0.2 0.2 {}
 L 4 -100 10 -80 10 {}
 T {CLK} -75 4 0 0 0.2 0.2 {}
+L 4 -100 30 -80 30 {}
+T {EN} -75 24 0 0 0.2 0.2 {}
 L 4 80 -30 100 -30 {}
 T {VDD} 75 -36 0 1 0.2 0.2 {}
 L 4 80 -10 100 -10 {}
@@ -32,5 +34,6 @@ B 5 -102.5 -12.5 -97.5 -7.5 {name=INN dir=in}
 B 5 -102.5 7.5 -97.5 12.5 {name=CLK dir=in}
 B 5 97.5 7.5 102.5 12.5 {name=Q dir=out}
 B 5 97.5 27.5 102.5 32.5 {name=QN dir=out}
-T {@symname} -60 55 0 0 0.25 0.25 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=EN dir=in}
+T {@symname} -60 75 0 0 0.25 0.25 {}
 T {@name} -60 -75 0 0 0.25 0.25 {}
