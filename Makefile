@@ -8,6 +8,7 @@ STIMULI := build/stim/chain_fast.inc build/stim/chain_slow.inc build/stim/wake.i
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 VENV := .venv
 RUNS := build/signoff/volley_rx.sim
+JOBS ?= 6
 
 export PDK := ihp-sg13g2
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -22,7 +23,7 @@ else
 $(error MODE is fast or slow)
 endif
 
-.PHONY: all netlists stimuli typ corners noise check test extract model clean
+.PHONY: all netlists stimuli typ corners noise check test layout extract model clean
 
 all: netlists stimuli
 
@@ -45,13 +46,39 @@ noise: netlists | $(VENV)/bin/python
 	signoff sim $(CONFIG) noise --corner tt
 	@grep -h "$(NOISE_FIGURE)" $(RUNS).noise/spec/noise/*/post.log
 
+# integration window at the slow corner, 1.08 V, -20 C: start, hold and sampler kick
+window: netlists
+	signoff sim sweep/crossings.toml window --corner slow --at vdd=1.08 --at temp=-20
+
+# each block's shortest bench at the crossings of process, passives, 1.08 V and both
+# temperature ends; outside CI
+crossings: netlists stimuli | $(VENV)/bin/python
+	signoff sim sweep/crossings.toml startup hpf gain levels loop window chain_fast \
+	  --corner slow,fast,ss_bcs,ff_wcs --at vdd=1.08 --at temp=-20,85 -j $(JOBS) --out build/crossings
+
+# loop gain over 30 fixed-seed mismatch samples at the slow and fast corners; outside CI
+mismatch: netlists
+	signoff sim sweep/mismatch.toml loop --corner slow,fast -j $(JOBS) --out build/mismatch
+
 test: | $(VENV)/bin/python
 	python3 -m pytest -q -p no:cacheprovider tests
 
-check: netlists stimuli test
+check: netlists stimuli layout test
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-extract model:
+# magic exits 0 after a Tcl error, so the GDS is removed first and checked for
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/rx_integrator.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/rx_integrator.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/rx_integrator.gds || { cat build/layout/magic.log; exit 1; }
+
+# the drawn integrator, matched and extracted, then its one-stage gain and common mode at tt
+extract: layout netlists
+	signoff extract signoff/rx_integrator.toml rx_integrator
+	signoff sim signoff/rx_integrator.toml stage --corner tt -j 2
+
+model:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
 
 clean:

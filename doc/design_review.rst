@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. Each finding below
 is a failing case that they worked through by hand, its severity, the fix that the plan took, and
-the test or run that covers it now. A second reading of the plan added two more cases (12 and 13).
-Changes that the transistor-level work made to the plan follow the table, with the figures that
-support them.
+the test or run that covers it now. A second reading of the plan added two more cases (12 and 13), and the review of the first cut
+at transistor level added five more (14 to 18). Changes that the transistor-level work made to
+the plan follow the table, with the figures that support them.
 
 Findings
 --------
@@ -106,40 +106,181 @@ Findings
      - Every mismatch sample runs the staircase in both modes with the same device draw and
        prints the signed value of larger magnitude as input_mv.
      - Row offset_sigma (bench offset prints fast_mv, slow_mv and input_mv).
+   * - 14
+     - The tail switches sat between each mirror and the common source of its pair, so
+       integration neither started at the rise of INT nor stopped at its fall. At the slow
+       corner, 1.08 V, -20 C and 32 Mb/s, S1's output common mode fell 47 mV during the S2
+       window, S2's input common mode moved 49 mV while S2 integrated, and the output difference
+       started 2.5 to 3.1 ns into a 14.1 ns window.
+     - Gain lost in fast mode, S2 integrated on a moving common mode.
+     - The tails are never switched. Each cascode drain is steered by two PMOS switches, to the
+       output while INT is high (gate INT_N) and to VDD otherwise (gate INT), so the tail
+       currents and the cascode sources keep their working levels between windows. INT_N comes
+       from the gate ahead of the INT driver, so the output switch opens before the VDD switch
+       closes.
+     - Bench window (``make window``) at the slow corner, 1.08 V, -20 C: integration starts
+       0.05 ns after INT1 (straight line through 20 % and 60 % of the droop), S1's output
+       common mode moves -0.3 mV and S2's input common mode -0.4 mV during the S2 window.
+   * - 15
+     - The gain budget took the loop gain as gm3/gm5. From device operating points the stage
+       transconductance is gm1 gc/(gc + gds1 + gds3 - gm3) with gc = gm5 + gmb5 + gds5, so the
+       loop gain that sets the gain is gm3/(gc + gds1 + gds3), 0.37 at tt in the first cut
+       against the 0.47 of gm3/gm5. The first cut's gain_slow miss was put down to the
+       droop alone.
+     - The budget overstated the gain by 2 to 4 dB a stage; gain_slow missed at the slow
+       corner.
+     - Budget restated below with these forms. The gap was closed at its causes: the tail
+       mirrors' drain-voltage error (2 um units), the true loop gain (s3 = 0.25, a longer
+       cascode and a wider cross pair), the late start of case 14, the coupling loss (CC2 of
+       1 pF) and the headroom left at the fast corner (CF, CS and the VCAS tap).
+     - Rows gain_fast and gain_slow at every corner and crossing, loop_gain, levels_cascode and
+       levels_tail; the budget figures come from a block run of S1's operating point at
+       mid-window.
+   * - 16
+     - The gain bench read S2 0.05 ns before the clock rise, while INT2 falls about 0.6 ns
+       after it at the slow corner, so S2 was read before its window ended (0.4 dB low). The
+       sampler's reset then lifted S2's outputs 0.135 V above VDD at the start of the next S2
+       window at tt, and its kickback dropped S2's common mode after the read.
+     - A gain figure read early; S2 integrating from above VDD.
+     - Each stage is read at the fall of its own INT (measured in the deck). The sampler now
+       evaluates from the clock rise to the rise of CLKD only, so its reset falls inside S2's
+       precharge and the lift is absorbed. The kickback acts on S2's held output after the
+       decision has started and moves its common mode only.
+     - Bench gain; bench window at the slow corner, 1.08 V, -20 C (lift 18 mV, kick -60 mV on the
+       common mode); rows chain_fast and chain_slow with no error at every corner.
+   * - 17
+     - DOUT was unloaded in every bench.
+     - The flop's output edge was faster than on the chip.
+     - The chain, wake and gain benches load DOUT with a kit inverter (sg13g2_inv_1) over a
+       20 fF wire estimate.
+     - Rows chain_typical, chain_fast, chain_slow, wake_fast and wake_slow.
+   * - 18
+     - ``make noise`` printed its figure without saying that it is an estimate, and in slow mode
+       judged the 4 Mb/s figure against the 32 Mb/s limit. The post scripts ran python3 from
+       PATH, so ``signoff sim`` outside make failed for lack of scipy.
+     - A figure presented as a measurement; a false miss.
+     - The noise bench runs .noise in both modes and prints input_uv (32 Mb/s, the row) and
+       slow_uv (4 Mb/s, no row), each with a note that it is an estimate weighted by its window;
+       ``make noise`` prints those notes. Every post script runs the project's own
+       .venv/bin/python.
+     - Row noise; ``make noise`` and ``make noise MODE=slow``.
 
 Changes to the plan
 -------------------
 
-Tail units of 1 um fingers
-   The plan scaled mirror and fast-mode devices by width. In sg13_lv at L = 1 um the current per
-   um of a single finger rises with the finger width (a plain ngspice run of the integrator's
-   netlist with an ideal bias diode) (0.37 uA/um at 1 um, 0.45 uA/um at 3 um and
-   0.85 uA/um at 12 um against 0.52 uA/um at 4 um, tt). Every mirror is therefore a number of
-   1 um fingers, and the fast cascode and cross devices are fingers of their base devices.
+Tail current steering
+   The plan switched each tail with INT. The tails now run for the whole period and the current
+   is steered at the cascode drains (case 14), which costs the stage current outside its window
+   (supply 38.4 uA at 32 Mb/s against 30.4 uA for the first cut, tt, supply bench, schematic) and
+   removes the switch from the tail mirror's headroom. While EN is low, INT is held high and
+   INT_N is high too, so both steering switches are off and the stack has no path from VDD.
 
-Stage current
-   The unit tail current is 0.5 uA, so a stage draws 10 uA in fast mode (8 uA input tail, 2 uA
-   cross tail, s3 = 0.2) against 8.4 uA in the plan. The input device carries 4 uA at 0.2 uA per
-   square (W = 20 um, L = 1 um).
+Tail units of 2 um by 2 um
+   In sg13_lv the current of a mirror device in weak inversion follows its drain voltage
+   strongly. At the slow corner, 1.08 V, -20 C a 1 um by 1 um unit whose drain sits at 0.2 V
+   (the input tail there) carries 0.86 of the current of its diode at 0.34 V, and 0.78 at
+   0.11 V (the cross tail); 2 um by 2 um units carry 0.905 and 0.83 (block run of one mirror
+   pair, ngspice, kit models). Every tail mirror and the VBN diode of rx_bias are now made of
+   2 um by 2 um units of 0.5 uA, with the unit count as the mirror ratio.
+
+Stage current and loop gain
+   The input tail has 3 units in slow mode and 9 more in fast mode, the cross tail 1 and 3, so
+   a stage draws 8 uA in fast mode and 2 uA in slow mode with s3 = 0.25 (0.2 in the plan). The
+   cross devices are 2.5 um by 1 um (base) and three such fingers (fast), which lowers their
+   gate-source voltage for the cross tail at the slow corner and halves their mismatch. The
+   cascodes are 2.5 um long, which lowers gm5 and raises the loop gain without more current.
 
 Integration capacitance
-   CF is 222 fF and CS 358 fF a side. The output node carries about 80 fF of devices and wiring
-   besides CF (an estimate from the droop of the integrator's netlist alone at tt), and the
-   slow-mode capacitance was sized from the measured slow current, so CS is
-   1.6 times CF rather than 1.19 times.
+   CF is 150 fF and CS 261 fF a side. They are sized for the cascode headroom at the fast corner,
+   1.08 V, 85 C, where slow-mode S1 binds (0.26 V against the 0.25 V row).
+
+VCAS tap and coupling
+   VCAS is at k = 0.705 (0.75 in the first cut, 0.69 in the plan), which leaves 0.112 V of
+   cross tail at the slow corner, 1.08 V, -20 C. CC2 is 1 pF, about nine times the S2 input, so
+   S2 sees 0.9 of S1's output difference (0.85 in the plan).
+
+Sampler timing and power-down
+   SCLK is high from the clock rise to the rise of CLKD (case 16). It is made from the gate that
+   ends S1's precharge through a three-inverter chain, so that PRE1_N keeps its timing, and that
+   gate is 1 um wide. The SR latch's QN gate takes EN as a third input, so the latch is set
+   while the macro is off rather than resting half way.
 
 Same cell for both stages
-   S1 and S2 are one cell. S1's output carries the coupling load, so S1 droops less than S2; at
-   tt, 1.2 V, 27 C the chain gives 31.4 dB at 32 Mb/s and 34.2 dB at 4 Mb/s (gain bench,
-   schematic), against the plan's 33 dB and 36.5 dB.
-
-VCAS tap and precharge
-   VCAS is at k = 0.75 rather than 0.69, which moves 35 mV from the cascode's margin at the fast
-   corner, 1.08 V, 85 C (0.275 V left) to the cross-pair tail at the slow corner, 1.08 V, -20 C
-   (0.112 V); levels bench, schematic, CI run. The precharge devices are 6 um wide, so that S1 is fully restored in the 1.5 ns
-   precharge with CS switched in.
+   S1 and S2 are one cell, as in the first cut.
 
 Coupling values
-   CC1 is 5 pF and RS 4.8 Mohm (24 us); CC2 is 0.6 pF. The divider chain is 3.27 Mohm of rppd and
-   draws 0.3 uA at tt. Every tap has a cap_cmim decoupling capacitor (1 pF on VCAS and VCM1,
-   5 pF on VCM2).
+   CC1 is 5 pF and RS 4.8 Mohm (24 us). The divider chain is 3.27 Mohm of rppd and draws 0.3 uA
+   at tt. Every tap has a cap_cmim decoupling capacitor (1 pF on VCAS and VCM1, 5 pF on VCM2).
+
+Gain budget
+-----------
+
+The stage gain at the end of its window is Gm T/C, where T is the window and C the capacitance of
+one output. With gc = gm5 + gmb5 + gds5 at the cascode source, the stage transconductance is
+
+   Gm = gm1 gc / (gc + gds1 + gds3 - gm3),
+
+and the loop gain that sets it is L = gm3/(gc + gds1 + gds3). The loop row keeps gm3/gm5, which
+is larger and errs on the safe side for stability. The table gives S1's operating point at
+mid-window (block run of the chain's netlist at each corner, device operating points read at a
+quarter period plus 1 ns after the clock rise, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mode
+     - gm1/Id1 (1/V)
+     - L
+     - gm3/gm5
+     - Side current (uA)
+     - Gm over side current (1/V)
+   * - tt, 1.2 V, 27 C
+     - 32 Mb/s
+     - 27.3
+     - 0.52
+     - 0.65
+     - 4.03
+     - 38.9
+   * - tt, 1.2 V, 27 C
+     - 4 Mb/s
+     - 30.6
+     - 0.50
+     - 0.62
+     - 1.02
+     - 41.4
+   * - slow, 1.08 V, -20 C
+     - 32 Mb/s
+     - 33.9
+     - 0.44
+     - 0.54
+     - 2.37
+     - 43.2
+   * - slow, 1.08 V, -20 C
+     - 4 Mb/s
+     - 36.9
+     - 0.43
+     - 0.53
+     - 0.64
+     - 45.9
+   * - fast, 1.32 V, 85 C
+     - 32 Mb/s
+     - 21.8
+     - 0.58
+     - 0.74
+     - 6.15
+     - 34.5
+   * - fast, 1.32 V, 85 C
+     - 4 Mb/s
+     - 25.3
+     - 0.56
+     - 0.73
+     - 1.62
+     - 37.2
+
+The side current at the slow corner, 1.08 V, -20 C is 0.59 times its tt value. The beta
+multiplier alone gives 0.70 there (1.40 uA against 2.0 uA, block run of rx_bias), against 0.77
+for an ideal weak-inversion reference with wcs rppd, and the tail mirrors lose the rest to their
+drain voltage. Because the gain at the slow corner is set by the droop that the fast corner,
+1.08 V, 85 C allows, every change above was judged by both ends at once: the gain at the slow
+corner and the cascode headroom at the fast corner.

@@ -106,3 +106,53 @@ Sampler offset from its latch load
 ----------------------------------
 In block runs of rx_sampler, with the StrongARM outputs driving the NAND latch directly, the gate
 load depended on the stored state and the sampler's offset exceeded 2 mV. Small inverters now buffer each StrongARM output.
+
+Gain at 4 Mb/s below its row at the slow corner
+-----------------------------------------------
+The first cut gave 27.47 dB at 4 Mb/s at the slow corner, 1.08 V, -20 C against the 30 dB row
+(CI run of the first cut). Probing S1 there showed a side current of 0.61 times its tt value,
+an integration that started 2.5 to 3.1 ns late in fast mode, and a droop of 0.10 V against
+0.34 V at the fast corner, 1.08 V, 85 C, where the cascode headroom was already at its row.
+Each attempt below was judged by the gain at the slow corner and the cascode headroom at the
+fast corner (block runs of the chain's netlists at those two crossings, schematic).
+
+1. Tails steered at the cascode drains instead of switched (design review case 14), gain read
+   at the fall of INT2: 28.26 dB at 4 Mb/s and 26.95 dB at 32 Mb/s at the slow corner. The
+   late start was gone, but the droop spread was unchanged.
+2. Tail units of 2 um by 2 um, input and cross tails of 12 and 4 units (s3 = 0.25), cross
+   devices twice as wide, CC2 of 1 pF, CF and CS cut to 0.83 of their area and VCAS at
+   k = 0.72: 30.03 dB and 28.31 dB, cascode headroom 0.272 V at the fast corner.
+3. A variant with 20 and 8 tail units (s3 = 0.29) and 1.75 times the capacitance raised the
+   loop gain to 0.87 and left 0.082 V of cross tail at the slow corner, so it was dropped.
+4. Cascodes 2.5 um long, CF of 150 fF, CS of 261 fF and VCAS at k = 0.705: 32.69 dB and
+   30.89 dB at the slow corner, 0.260 V of cascode headroom at the fast corner and a loop gain
+   of 0.75 (gain, levels and loop benches, ``signoff sim`` at every corner and crossing). A
+   3 um cascode gave 0.6 dB more at 4 Mb/s with a loop gain of 0.81 and was not taken.
+
+Sampler reset lifting S2 above VDD
+----------------------------------
+The sampler reset at the clock fall, when S2's precharge had just ended, and the channel charge
+of its input devices lifted S2's outputs 0.135 V above VDD at tt (window bench). SCLK now ends
+at the rise of CLKD, inside S2's precharge, and the lift is 22 mV.
+
+Late start from the SCLK load
+-----------------------------
+SCLK was first taken from the gate that ends S1's precharge with a single large inverter.
+The extra load delayed PRE1_N, and integration started 0.33 ns after INT1 (window bench, tt).
+A three-inverter chain from a minimum-size first gate and a 1 um wide gate for pre1 brought the
+start back to 0.05 ns, with the precharge released 0.04 to 0.12 ns before INT1.
+
+SR latch resting half way while disabled
+----------------------------------------
+With the new clock generator the operating point found the sampler's NAND latch at its
+metastable point while EN was low, and the powered-down current at the fast corner, 1.32 V,
+85 C was 47 uA (sleep bench). The QN gate now takes EN as a third input, so the latch is set
+while the macro is off.
+
+Leakage through the steering switches
+-------------------------------------
+With the tails no longer switched, the VDD steering switches held the cascode drains at VDD
+while EN was low, and every tail mirror leaked at Vgs = 0. The powered-down current at the fast
+corner, 1.32 V, 85 C rose to 0.94 uA, of which the two stages drew 0.41 uA (block run with one
+supply a block). INT is now held high while EN is low, which opens both steering switches, and
+the figure is 0.58 uA.

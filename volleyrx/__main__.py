@@ -3,7 +3,7 @@ import re
 import shlex
 import sys
 
-from . import decisions, noise, patterns, plots, stimulus, wrdata
+from . import decisions, loop, noise, patterns, plots, stimulus, wrdata
 
 
 def figure(name, value):
@@ -85,6 +85,12 @@ def run_noise(arguments, argv):
           f"a {arguments.window * 1e9:.6g} ns integration window")
 
 
+def run_loop(arguments, argv):
+    value = loop.run(arguments.bench, arguments.header, arguments.netlist, arguments.top,
+                     arguments.dir)
+    figure("gain", value)
+
+
 def run_plot(arguments, argv):
     {"waves": plots.waves, "gain": plots.gain}[arguments.kind](arguments.file, arguments.out)
 
@@ -160,6 +166,14 @@ def parser():
     command.add_argument("--window", type=positive, required=True)
     command.add_argument("--name", default="input_uv")
     command.set_defaults(run=run_noise)
+
+    command = commands.add_parser("loop", help="gm of the cross pair over gm of the cascodes")
+    command.add_argument("bench")
+    command.add_argument("--header", required=True)
+    command.add_argument("--netlist", required=True)
+    command.add_argument("--top", required=True)
+    command.add_argument("--dir", required=True)
+    command.set_defaults(run=run_loop)
 
     command = commands.add_parser("plot", help="a datasheet plot")
     command.add_argument("kind", choices=["waves", "gain"])

@@ -151,30 +151,30 @@ C {lab_pin.sym} 2980 60 0 0 {name=l141 sig_type=std_logic lab=clkd}
 C {lab_pin.sym} 3020 90 0 1 {name=l142 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3020 60 0 1 {name=l143 sig_type=std_logic lab=VSS}
 T {drives INT1, pre2_n and the S1 steering switches} 3060 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 200 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 200 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 170 0 1 {name=l146 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2980 200 0 0 {name=l147 sig_type=std_logic lab=clk_en}
 C {lab_pin.sym} 3020 230 0 1 {name=l148 sig_type=std_logic lab=pre1}
 C {lab_pin.sym} 3020 200 0 1 {name=l149 sig_type=std_logic lab=VDD}
-T {1u: drives pre1_en and the SCLK chain without delaying PRE1_N} 3060 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3440 200 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirrors INT1_N} 3060 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3440 200 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3460 170 0 1 {name=l152 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3420 200 0 0 {name=l153 sig_type=std_logic lab=clkd_n}
 C {lab_pin.sym} 3460 230 0 1 {name=l154 sig_type=std_logic lab=pre1}
 C {lab_pin.sym} 3460 200 0 1 {name=l155 sig_type=std_logic lab=VDD}
-T {as M19} 3500 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 330 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirrors INT1_N} 3500 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 330 0 0 {name=M21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 300 0 1 {name=l158 sig_type=std_logic lab=pre1}
 C {lab_pin.sym} 2980 330 0 0 {name=l159 sig_type=std_logic lab=clk_en}
 C {lab_pin.sym} 3020 360 0 1 {name=l160 sig_type=std_logic lab=pre1_stack}
 C {lab_pin.sym} 3020 330 0 1 {name=l161 sig_type=std_logic lab=VSS}
-T {as M19} 3060 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 460 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirrors INT1_N} 3060 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 460 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 430 0 1 {name=l164 sig_type=std_logic lab=pre1_stack}
 C {lab_pin.sym} 2980 460 0 0 {name=l165 sig_type=std_logic lab=clkd_n}
 C {lab_pin.sym} 3020 490 0 1 {name=l166 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3020 460 0 1 {name=l167 sig_type=std_logic lab=VSS}
-T {as M19} 3060 480 0 0 0.2 0.2 {}
+T {mirrors INT1_N} 3060 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 600 0 0 {name=M23 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 570 0 1 {name=l170 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2980 600 0 0 {name=l171 sig_type=std_logic lab=pre1}
@@ -323,13 +323,13 @@ C {lab_pin.sym} 5620 230 0 1 {name=l313 sig_type=std_logic lab=VSS}
 T {flop clock and the sclk driver} 5660 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5600 400 0 0 {name=M47 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5620 370 0 1 {name=l316 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5580 400 0 0 {name=l317 sig_type=std_logic lab=sclk_b}
+C {lab_pin.sym} 5580 400 0 0 {name=l317 sig_type=std_logic lab=FCLK}
 C {lab_pin.sym} 5620 430 0 1 {name=l318 sig_type=std_logic lab=SCLK}
 C {lab_pin.sym} 5620 400 0 1 {name=l319 sig_type=std_logic lab=VDD}
-T {evaluates from the clock rise to CLKD only, so it resets while S2 still precharges} 5660 420 0 0 0.2 0.2 {}
+T {sampler tail and resets, 25 fF} 5660 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5600 530 0 0 {name=M48 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5620 500 0 1 {name=l322 sig_type=std_logic lab=SCLK}
-C {lab_pin.sym} 5580 530 0 0 {name=l323 sig_type=std_logic lab=sclk_b}
+C {lab_pin.sym} 5580 530 0 0 {name=l323 sig_type=std_logic lab=FCLK}
 C {lab_pin.sym} 5620 560 0 1 {name=l324 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5620 530 0 1 {name=l325 sig_type=std_logic lab=VSS}
 T {sampler tail and resets, 25 fF} 5660 550 0 0 0.2 0.2 {}
@@ -399,28 +399,6 @@ C {sg13g2_pr/cap_cpara.sym} 8900 200 0 0 {name=C11 model=cparasitic C=15f spicep
 C {lab_pin.sym} 8900 170 0 1 {name=l386 sig_type=std_logic lab=INT2_N}
 C {lab_pin.sym} 8900 230 0 1 {name=l387 sig_type=std_logic lab=VSS}
 T {wire load} 8920 225 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 700 0 0 {name=M53 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5620 670 0 1 {name=ls1a sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5580 700 0 0 {name=ls1b sig_type=std_logic lab=pre1}
-C {lab_pin.sym} 5620 730 0 1 {name=ls1c sig_type=std_logic lab=sclk_a}
-C {lab_pin.sym} 5620 700 0 1 {name=ls1d sig_type=std_logic lab=VDD}
-T {keeps the load off pre1, which sets PRE1_N} 5660 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 830 0 0 {name=M54 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5620 800 0 1 {name=ls2a sig_type=std_logic lab=sclk_a}
-C {lab_pin.sym} 5580 830 0 0 {name=ls2b sig_type=std_logic lab=pre1}
-C {lab_pin.sym} 5620 860 0 1 {name=ls2c sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5620 830 0 1 {name=ls2d sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 960 0 0 {name=M55 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5620 930 0 1 {name=ls3a sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5580 960 0 0 {name=ls3b sig_type=std_logic lab=sclk_a}
-C {lab_pin.sym} 5620 990 0 1 {name=ls3c sig_type=std_logic lab=sclk_b}
-C {lab_pin.sym} 5620 960 0 1 {name=ls3d sig_type=std_logic lab=VDD}
-T {taper to the SCLK driver} 5660 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 1090 0 0 {name=M56 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5620 1060 0 1 {name=ls4a sig_type=std_logic lab=sclk_b}
-C {lab_pin.sym} 5580 1090 0 0 {name=ls4b sig_type=std_logic lab=sclk_a}
-C {lab_pin.sym} 5620 1120 0 1 {name=ls4c sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5620 1090 0 1 {name=ls4d sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 60 0 0 {name=M57 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4420 30 0 1 {name=le1a sig_type=std_logic lab=int1_stack2}
 C {lab_pin.sym} 4380 60 0 0 {name=le1b sig_type=std_logic lab=EN}

@@ -13,11 +13,11 @@ C {opin.sym} -400 -220 0 1 {name=p6 lab=YN}
 C {ipin.sym} -400 -180 0 0 {name=p7 lab=VCM2}
 C {ipin.sym} -400 -140 0 0 {name=p8 lab=PRE_N}
 T {coupling} -60 -40 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 0 60 0 0 {name=CC2P model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 60 0 0 {name=CC2P model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 30 0 0 {name=l9 sig_type=std_logic lab=AP}
 C {lab_pin.sym} 0 90 0 0 {name=l10 sig_type=std_logic lab=YP}
-T {1 pF: about 9 times the S2 input, so S2 sees 0.9 of S1's output} 90 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 220 0 0 {name=CC2N model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+T {2 pF: the S2 input is about 0.2 pF with its gate and switch, so S2 sees 0.9 of S1's output} 90 40 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 220 0 0 {name=CC2N model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 190 0 0 {name=l11 sig_type=std_logic lab=AN}
 C {lab_pin.sym} 0 250 0 0 {name=l12 sig_type=std_logic lab=YN}
 T {as CC2P} 90 200 0 0 0.25 0.25 {}

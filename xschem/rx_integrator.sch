@@ -38,11 +38,11 @@ C {sg13g2_pr/cap_cmim.sym} 0 540 0 0 {name=CFN model=cap_cmim w=10u l=10u m=1 sp
 C {lab_pin.sym} 0 510 0 0 {name=l23 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 0 570 0 0 {name=l24 sig_type=std_logic lab=VSS}
 T {as CFP} 90 520 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=CSP model=cap_cmim w=13.2u l=13.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=CSP model=cap_cmim w=12.8u l=12.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 670 0 0 {name=l25 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 0 730 0 0 {name=l26 sig_type=std_logic lab=CSBP}
-T {261 fF: a quarter of the current over 8.8 times the window; slow-mode S1 binds the cascode headroom at ff, 1.08 V, 85 C} 90 680 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 860 0 0 {name=CSN model=cap_cmim w=13.2u l=13.2u m=1 spiceprefix=X}
+T {246 fF: a quarter of the current over 8.8 times the window; slow-mode S1 binds the cascode headroom at ff, 1.08 V, 85 C} 90 680 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 860 0 0 {name=CSN model=cap_cmim w=12.8u l=12.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 830 0 0 {name=l27 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 0 890 0 0 {name=l28 sig_type=std_logic lab=CSBN}
 T {as CSP} 90 840 0 0 0.25 0.25 {}
