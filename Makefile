@@ -47,18 +47,19 @@ noise: netlists | $(VENV)/bin/python
 	@grep -h "$(NOISE_FIGURE)" $(RUNS).noise/spec/noise/*/post.log
 
 # integration window at the slow corner, 1.08 V, -20 C: start, hold and sampler kick
-window: netlists
+window: netlists layout
 	signoff sim sweep/crossings.toml window --corner slow --at vdd=1.08 --at temp=-20
 
 # each block's shortest bench at the crossings of process, passives, 1.08 V and both
 # temperature ends; outside CI
-crossings: netlists stimuli | $(VENV)/bin/python
+crossings: netlists stimuli layout | $(VENV)/bin/python
 	signoff sim sweep/crossings.toml startup hpf gain levels loop window chain_fast \
 	  --corner slow,fast,ss_bcs,ff_wcs --at vdd=1.08 --at temp=-20,85 -j $(JOBS) --out build/crossings
 
 # loop gain over 30 fixed-seed mismatch samples at the slow and fast corners; outside CI
-mismatch: netlists
-	signoff sim sweep/mismatch.toml loop --corner slow,fast -j $(JOBS) --out build/mismatch
+mismatch: netlists layout
+	signoff sim sweep/mismatch.toml loop --corner slow --at vdd=1.08 --at temp=-20 -j $(JOBS) --out build/mismatch/slow
+	signoff sim sweep/mismatch.toml loop --corner fast --at vdd=1.32 --at temp=85 -j $(JOBS) --out build/mismatch/fast
 
 test: | $(VENV)/bin/python
 	python3 -m pytest -q -p no:cacheprovider tests

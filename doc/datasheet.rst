@@ -65,21 +65,24 @@ Blocks
      - xschem/rx_input_bias.sch
      - CC1 of 5 pF from each pad, RS of 4.8 Mohm to VCM1 (24 us), and an rppd chain of
        3.27 Mohm to a diode-connected foot at the input devices' density, tapped for VCAS
-       (k = 0.75), VCM2 (k = 0.53) and VCM1 (k = 0.25); each tap is G + k (VDD - G). Always on.
+       (k = 0.705), VCM2 (k = 0.53) and VCM1 (k = 0.25); each tap is G + k (VDD - G). Always on.
    * - rx_integrator
      - xschem/rx_integrator.sch
-     - One stage, used as S1 and S2. Input pair of 20 um by 1 um; cascodes of 0.65 um by 2 um
-       with a three-finger fast-mode device; cross pair of 1.25 um by 1 um with a three-finger
-       fast-mode device on its own tail; tails of 1 um fingers mirrored from VBN (2 uA input and
-       0.5 uA cross in slow mode, four times that in fast mode); CF of 222 fF and, in slow mode,
-       CS of 358 fF a side.
+     - One stage, used as S1 and S2, drawn in Magic (layout/rx_integrator.tcl). Input pair of
+       20 um by 1 um; cascodes of 0.65 um by 2.5 um with a three-finger fast-mode device; cross
+       pair of 2.5 um by 1 um with a three-finger fast-mode device on its own tail; tails of
+       2 um by 2 um units of 0.5 uA mirrored from VBN (1.5 uA input and 0.5 uA cross in slow
+       mode, four times that in fast mode), never switched; PMOS switches steer each cascode
+       drain to the output while INT is high and to VDD otherwise; CF of 150 fF and, in slow
+       mode, CS of 246 fF a side.
    * - rx_couple
      - xschem/rx_couple.sch
-     - CC2 of 0.6 pF from each S1 output to an S2 input, reset to VCM2 by a PMOS during S1's
+     - CC2 of 2 pF from each S1 output to an S2 input, reset to VCM2 by a PMOS during S1's
        precharge.
    * - rx_sampler
      - xschem/rx_sampler.sch
-     - StrongARM latch with 2 um2 input devices, buffered into a NAND SR latch.
+     - StrongARM latch with 2 um2 input devices, buffered into a NAND SR latch that EN low
+       sets.
    * - rx_clkgen
      - xschem/rx_clkgen.sch
      - Input NAND with EN, an rppd and cap_cmim delay line for CLKD (t_d about 1.5 ns), and the
@@ -87,7 +90,7 @@ Blocks
    * - rx_bias
      - xschem/rx_bias.sch
      - Weak-inversion beta multiplier (K = 8, 76 kohm rppd) with an EN-gated start-up latch and
-       power-down clamps; 2.0 uA into a four-finger VBN diode at tt, PTAT.
+       power-down clamps; 2.0 uA into a VBN diode of four 2 um by 2 um units at tt, PTAT.
    * - volley_rx
      - spice/volley_rx.spice
      - Top level, with the kit flop at transistor level.
@@ -97,7 +100,10 @@ Timing
 
 The phases are PRE1_N = EN and not (CLK and not CLKD), INT1 = EN and CLK and CLKD,
 PRE2_N = EN and not (CLK and CLKD), INT2 = EN and not CLK, SCLK = EN and CLK and
-FCLK = not (EN and CLK). FAST follows MODE and SLOW is its complement.
+FCLK = not (EN and CLK). INT1_N and INT2_N are the inverses of INT1 and INT2 and lead them by a
+gate delay, so each stage's output switch opens before its VDD switch closes. While EN is low,
+INT1, INT2, INT1_N and INT2_N are all high, so both steering switches are open. FAST follows MODE
+and SLOW is its complement.
 
 .. list-table::
    :header-rows: 1

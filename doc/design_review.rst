@@ -118,9 +118,10 @@ Findings
        currents and the cascode sources keep their working levels between windows. INT_N comes
        from the gate ahead of the INT driver, so the output switch opens before the VDD switch
        closes.
-     - Bench window (``make window``) at the slow corner, 1.08 V, -20 C: integration starts
-       0.05 ns after INT1 (straight line through 20 % and 60 % of the droop), S1's output
-       common mode moves -0.3 mV and S2's input common mode -0.4 mV during the S2 window.
+     - Bench window (``make window``, extracted integrator) at the slow corner, 1.08 V, -20 C:
+       integration starts 0.20 ns after INT1 (straight line through 20 % and 60 % of the droop),
+       the precharge is released 0.13 ns before INT1 rises, and during the S2 window S1's output
+       common mode moves -0.56 mV and S2's input common mode -0.61 mV.
    * - 15
      - The gain budget took the loop gain as gm3/gm5. From device operating points the stage
        transconductance is gm1 gc/(gc + gds1 + gds3 - gm3) with gc = gm5 + gmb5 + gds5, so the
@@ -142,12 +143,17 @@ Findings
        sampler's reset then lifted S2's outputs 0.135 V above VDD at the start of the next S2
        window at tt, and its kickback dropped S2's common mode after the read.
      - A gain figure read early; S2 integrating from above VDD.
-     - Each stage is read at the fall of its own INT (measured in the deck). The sampler now
-       evaluates from the clock rise to the rise of CLKD only, so its reset falls inside S2's
-       precharge and the lift is absorbed. The kickback acts on S2's held output after the
-       decision has started and moves its common mode only.
-     - Bench gain; bench window at the slow corner, 1.08 V, -20 C (lift 18 mV, kick -60 mV on the
-       common mode); rows chain_fast and chain_slow with no error at every corner.
+     - Each stage is read at the fall of its own INT (measured in the deck). The lift is kept. It
+       comes from the channel charge of the sampler's input devices when the sampler resets at
+       the clock fall, and it only raises S2's common mode, so S2 starts its window above VDD
+       with more cascode headroom. Moving the reset into S2's precharge (SCLK from the clock
+       rise to CLKD) removed the lift but cut S2's cascode headroom at the fast corner, 1.08 V,
+       85 C from 0.30 V to 0.16 V at 32 Mb/s, so it was not taken (see the failures note). The
+       kickback acts on S2's held output after the decision has started and moves its common
+       mode only.
+     - Bench gain; bench window at the slow corner, 1.08 V, -20 C (lift 84 mV, kick -74 mV on
+       S2's common mode, extracted integrator); rows chain_fast and chain_slow with no error at
+       every corner.
    * - 17
      - DOUT was unloaded in every bench.
      - The flop's output edge was faster than on the chip.
@@ -171,9 +177,7 @@ Changes to the plan
 Tail current steering
    The plan switched each tail with INT. The tails now run for the whole period and the current
    is steered at the cascode drains (case 14), which costs the stage current outside its window
-   (supply 38.4 uA at 32 Mb/s against 30.4 uA for the first cut, tt, supply bench, schematic) and
-   removes the switch from the tail mirror's headroom. While EN is low, INT is held high and
-   INT_N is high too, so both steering switches are off and the stack has no path from VDD.
+   and removes the switch from the tail mirror's headroom.
 
 Tail units of 2 um by 2 um
    In sg13_lv the current of a mirror device in weak inversion follows its drain voltage
@@ -191,19 +195,19 @@ Stage current and loop gain
    cascodes are 2.5 um long, which lowers gm5 and raises the loop gain without more current.
 
 Integration capacitance
-   CF is 150 fF and CS 261 fF a side. They are sized for the cascode headroom at the fast corner,
-   1.08 V, 85 C, where slow-mode S1 binds (0.26 V against the 0.25 V row).
+   CF is 150 fF and CS 246 fF a side. They are sized for the cascode headroom of the extracted
+   integrator at the fast corner, 1.08 V, 85 C, where slow-mode S1 binds.
 
 VCAS tap and coupling
-   VCAS is at k = 0.705 (0.75 in the first cut, 0.69 in the plan), which leaves 0.112 V of
-   cross tail at the slow corner, 1.08 V, -20 C. CC2 is 1 pF, about nine times the S2 input, so
-   S2 sees 0.9 of S1's output difference (0.85 in the plan).
+   VCAS is at k = 0.705 (0.75 in the first cut, 0.69 in the plan), which leaves about 0.11 V of
+   cross tail at the slow corner, 1.08 V, -20 C. CC2 is 2 pF. The S2 input, with its 20 um
+   gates and reset switch, is about 0.2 pF, so CC2 of 0.6 pF passed only 0.75 of S1's output;
+   going from 1 pF to 2 pF alone raised the 4 Mb/s gain at the slow corner by 1.6 dB.
 
-Sampler timing and power-down
-   SCLK is high from the clock rise to the rise of CLKD (case 16). It is made from the gate that
-   ends S1's precharge through a three-inverter chain, so that PRE1_N keeps its timing, and that
-   gate is 1 um wide. The SR latch's QN gate takes EN as a third input, so the latch is set
-   while the macro is off rather than resting half way.
+Power-down
+   While EN is low, INT is held high (its driver is a NAND with EN), so both steering switches
+   are open and the stack has no path from VDD. The SR latch's QN gate takes EN as a third
+   input, so the latch is set while the macro is off rather than resting half way.
 
 Same cell for both stages
    S1 and S2 are one cell, as in the first cut.

@@ -126,21 +126,25 @@ fast corner (block runs of the chain's netlists at those two crossings, schemati
    loop gain to 0.87 and left 0.082 V of cross tail at the slow corner, so it was dropped.
 4. Cascodes 2.5 um long, CF of 150 fF, CS of 261 fF and VCAS at k = 0.705: 32.69 dB and
    30.89 dB at the slow corner, 0.260 V of cascode headroom at the fast corner and a loop gain
-   of 0.75 (gain, levels and loop benches, ``signoff sim`` at every corner and crossing). A
-   3 um cascode gave 0.6 dB more at 4 Mb/s with a loop gain of 0.81 and was not taken.
+   of 0.75 on the schematic (gain, levels and loop benches, ``signoff sim`` at every corner and
+   crossing). A 3 um cascode gave 0.6 dB more at 4 Mb/s with a loop gain of 0.81 and was not
+   taken.
+5. With the integrator drawn and extracted, the 4 Mb/s gain fell to 29.78 dB at the slow corner,
+   1.08 V, 85 C (31.33 dB at -20 C), below the row. The extracted wiring adds 22 fF on each
+   cascode source and 13 fF on each output. CC2 of 2 pF (the S2 input is about 0.2 pF) and CS
+   of 246 fF gave 32.08 dB at 85 C and 32.32 dB at -20 C on the extracted integrator, with
+   0.262 V of cascode headroom at the fast corner and a loop gain of 0.76.
 
-Sampler reset lifting S2 above VDD
-----------------------------------
-The sampler reset at the clock fall, when S2's precharge had just ended, and the channel charge
-of its input devices lifted S2's outputs 0.135 V above VDD at tt (window bench). SCLK now ends
-at the rise of CLKD, inside S2's precharge, and the lift is 22 mV.
-
-Late start from the SCLK load
------------------------------
-SCLK was first taken from the gate that ends S1's precharge with a single large inverter.
-The extra load delayed PRE1_N, and integration started 0.33 ns after INT1 (window bench, tt).
-A three-inverter chain from a minimum-size first gate and a 1 um wide gate for pre1 brought the
-start back to 0.05 ns, with the precharge released 0.04 to 0.12 ns before INT1.
+Sampler reset moved into S2's precharge
+---------------------------------------
+The sampler resets at the clock fall, when S2's precharge has just ended, and the channel charge
+of its input devices lifts S2's outputs 0.135 V above VDD at tt (window bench). An attempt to
+reset it at the rise of CLKD instead, inside S2's precharge, cut the lift to 22 mV. It first
+delayed PRE1_N through the extra load on pre1, so integration started 0.33 ns after INT1, and
+with a buffer chain the start came back to 0.05 ns. The change was then dropped, because without
+the lift S2's cascode headroom at the fast corner, 1.08 V, 85 C fell to 0.16 V at 32 Mb/s
+against the 0.25 V row (levels bench). The lift only raises S2's common mode, and the chain
+rows show no decision lost to it.
 
 SR latch resting half way while disabled
 ----------------------------------------
@@ -156,3 +160,31 @@ while EN was low, and every tail mirror leaked at Vgs = 0. The powered-down curr
 corner, 1.32 V, 85 C rose to 0.94 uA, of which the two stages drew 0.41 uA (block run with one
 supply a block). INT is now held high while EN is low, which opens both steering switches, and
 the figure is 0.58 uA.
+
+Extracted devices named the other way round
+-------------------------------------------
+The loop bench finds the cross devices and cascodes of the extracted integrator by their
+connections. Magic names the drain and source of a finger either way round, and the first
+version looked for the cascode source on the drain of a cross device only, so it found half of
+the fingers. Both terminals are now tried, and each gm is taken by its magnitude.
+
+Gate vias of the kit's device generator
+---------------------------------------
+At l = 0.13 um the generator's gate via puts Metal2 about 0.12 um from the source and drain
+strips, with a pad under the minimum area, and KLayout's deck reported M2.b and M2.d. Every gate
+is now drawn without the generator's via, with its own via1 0.35 um outside the device.
+
+Minimum-area Metal2 and Metal3
+------------------------------
+Via stacks at the rings and tracks that were used at one point only broke M2.d and M3.d. The
+stacks get 0.3 um by 0.5 um Metal2 pads, and every track is at least 0.8 um long.
+
+Cascode-source wiring in the first layout
+-----------------------------------------
+The first layout had one cascode row 28 um wide, with PP beside PN on their tracks. Extraction
+put about 30 fF on PP and on PN, 9.3 fF of it between them, which cut the one-stage gain at tt,
+85 C, 1.08 V from 15.5 dB on the schematic to 13.4 dB, and the unequal neighbours gave about
+4.7 mV of output offset. The cascodes now sit in two stacked rows whose columns share their
+strips, the track order is mirror-symmetric with PP and PN apart, the input-pair sources and
+dummy strips are routed to the gate side, and the tracks are 0.2 um wide. PP and PN carry
+22.3 fF and 22.8 fF, and the one-stage gain at that point is 14.17 dB.

@@ -46,13 +46,17 @@ def nmos_devices(text, name="rx_integrator"):
 
 
 def loop_devices(text, name="rx_integrator"):
-    """Cross devices that drive each cascode source, and the cascodes that it feeds."""
+    """Cross devices that feed each cascode source, and the cascodes that it drives.
+
+    An extracted device may name its drain and source either way round, so both are tried.
+    """
     found = {}
     devices = nmos_devices(text, name)
     for side, other in (SIDES, SIDES[::-1]):
-        cross = [device for device, drain, gate, _ in devices if drain == side and gate == other]
-        cascode = [device for device, _, gate, source in devices
-                   if source == side and gate in CASCODE_GATES]
+        cross = [device for device, drain, gate, source in devices
+                 if gate == other and side in (drain, source) and other not in (drain, source)]
+        cascode = [device for device, drain, gate, source in devices
+                   if gate in CASCODE_GATES and side in (drain, source)]
         if not cross or not cascode:
             raise ValueError(f"{name}: no cross device or no cascode on {side}")
         found[side] = (cross, cascode)
@@ -75,8 +79,8 @@ def control(found, period, mode):
     for number, stage in enumerate(STAGES, start=1):
         for side, (cross, cascode) in found.items():
             label = f"{stage}{side}_{mode}"
-            lines.append(f"let cross = {' + '.join(probe(stage, device) for device in cross)}")
-            lines.append(f"let cascode = {' + '.join(probe(stage, device) for device in cascode)}")
+            lines.append(f"let cross = {' + '.join(f'abs({probe(stage, device)})' for device in cross)}")
+            lines.append(f"let cascode = {' + '.join(f'abs({probe(stage, device)})' for device in cascode)}")
             lines.append("let ratio = cross/cascode")
             lines.append(f"meas tran {label} find ratio at=$&tmid{number}")
             lines.append(f"let gain = max(gain, {label})")
