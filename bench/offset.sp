@@ -67,7 +67,8 @@ alterparam mode=0
 reset
 save v(clk) v(dout) v(stim_p) v(stim_n)
 let tstop = tclk0 + 26.5*per
-tran 2n $&tstop
+* 1 ns steps: one mismatch sample stalled at rxp with a timestep too small at 2 ns
+tran 1n $&tstop
 let vin = v(stim_p) - v(stim_n)
 wrdata offset_slow.txt v(clk) v(dout) vin
 .endc

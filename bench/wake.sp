@@ -1,6 +1,8 @@
 volley_rx wake-up
 * EN rises with the bias at zero current and the divider settled, in each clock phase:
 * in the S1 precharge after a rise, in the S1 window, and with the clock low
+* The maximum steps are 0.25 ns and 0.5 ns, because the 55 mohm in series with the
+* kit's MIM stalled the input coupling with a timestep too small in a start-up fault run.
 
 .include $ROOT/spice/volley_rx.spice
 .include $ROOT/build/stim/wake.inc
@@ -37,21 +39,21 @@ alterparam phase=0.5n
 reset
 save v(clk) v(dout)
 let tstop = 40.5*per
-tran 0.5n $&tstop
+tran 0.5n $&tstop 0 0.25n
 wrdata wake_fast_1.txt v(clk) v(dout)
 
 alterparam phase=7.8125n
 reset
 save v(clk) v(dout)
 let tstop = 40.5*per
-tran 0.5n $&tstop
+tran 0.5n $&tstop 0 0.25n
 wrdata wake_fast_2.txt v(clk) v(dout)
 
 alterparam phase=23.4375n
 reset
 save v(clk) v(dout)
 let tstop = 40.5*per
-tran 0.5n $&tstop
+tran 0.5n $&tstop 0 0.25n
 wrdata wake_fast_3.txt v(clk) v(dout)
 
 * slow mode
@@ -61,21 +63,21 @@ alterparam phase=0.5n
 reset
 save v(clk) v(dout)
 let tstop = 40.5*per
-tran 2n $&tstop
+tran 2n $&tstop 0 0.5n
 wrdata wake_slow_1.txt v(clk) v(dout)
 
 alterparam phase=62.5n
 reset
 save v(clk) v(dout)
 let tstop = 40.5*per
-tran 2n $&tstop
+tran 2n $&tstop 0 0.5n
 wrdata wake_slow_2.txt v(clk) v(dout)
 
 alterparam phase=187.5n
 reset
 save v(clk) v(dout)
 let tstop = 40.5*per
-tran 2n $&tstop
+tran 2n $&tstop 0 0.5n
 wrdata wake_slow_3.txt v(clk) v(dout)
 .endc
 

@@ -305,6 +305,10 @@ Every bench is a plain ngspice deck in bench/, named after it. Each starts with 
 every node is defined, and raises EN after 5 ns unless it measures something else. The inputs
 are fed through 50 ohm per side with 200 fF of pad capacitance, and every pattern rests at zero
 until its first bit, because the coupling capacitors take the operating point's input as zero.
+DOUT drives a kit inverter (sg13g2_inv_1) over 20 fF in the chain, wake and gain benches. Every
+run sets ngspice's rshunt to 1e12 ohm as a convergence aid for the operating point with EN low.
+The chain benches simulate the extracted integrator as S1 and S2 and the other blocks as
+schematics.
 
 .. list-table::
    :header-rows: 1
@@ -315,7 +319,18 @@ until its first bit, because the coupling capacitors take the operating point's 
    * - gain
      - fast_db, slow_db, cm_fast_v, cm_slow_v
      - Alternate bits of +0.5 mV and -0.5 mV; the difference of the S2 differential outputs at
-       the end of two S2 windows over 1 mV. Common mode at the end of the S2 window.
+       the fall of INT2 that ends each of two S2 windows, over 1 mV. Common mode at the end of
+       the S2 window.
+   * - stage (rx_integrator configuration)
+     - fast_db, cm_v
+     - S1 alone in the chain at 32 Mb/s: the difference of S1's differential outputs at the
+       fall of INT1 for a + and a - bit, over 1 mV.
+   * - window (make window)
+     - start_ns, overlap_ns, hold_mv, s2_input_mv, lift_mv, kick_mv
+     - With a held input at 32 Mb/s: the start of S1's integration against INT1 (a line through
+       20 % and 60 % of its droop), the precharge release against INT1, the move of S1's
+       output and S2's input common mode during the S2 window, S2's output above VDD after the
+       sampler's reset, and the drop of S2's common mode after the decision. No row.
    * - levels
      - cascode_v, tail_v, s2_cm_v
      - At the end of each window: the lower cascode drain-source voltage, the lower cross-pair
@@ -323,15 +338,18 @@ until its first bit, because the coupling capacitors take the operating point's 
    * - loop
      - gain
      - gm of the cross devices over gm of the cascodes on each cascode source, at mid-window,
-       the largest over both stages, both sides and both modes.
+       the largest over both stages, both sides and both modes. A command bench, because the
+       extracted integrator numbers its devices: volleyrx finds every finger by its connections
+       in the netlist of the run and writes the probes.
    * - offset
      - fast_mv, slow_mv, input_mv
      - A staircase from -9 mV to +9 mV in 0.75 mV steps, one step a bit, in both modes with the
        same mismatch draw; the midpoint of the two levels at which the decisions change, and
        the one of larger magnitude as input_mv. 99 when the decisions do not change once.
    * - noise
-     - input_uv
-     - As described above.
+     - input_uv, slow_uv
+     - .noise on S1 held at mid-window, weighted by the S1 window of each mode (14.1 ns and
+       123.5 ns); both are estimates, and only input_uv (32 Mb/s) has a row.
    * - wake
      - fast_ns, slow_ns
      - EN rises in the S1 precharge, in the S1 window and with the clock low, the bias starting

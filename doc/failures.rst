@@ -188,3 +188,29 @@ put about 30 fF on PP and on PN, 9.3 fF of it between them, which cut the one-st
 strips, the track order is mirror-symmetric with PP and PN apart, the input-pair sources and
 dummy strips are routed to the gate side, and the tracks are 0.2 um wide. PP and PN carry
 22.3 fF and 22.8 fF, and the one-stage gain at that point is 14.17 dB.
+
+No operating point for two mismatch samples
+-------------------------------------------
+With the extracted integrator, offset samples 11 and 27 at the slow corner had no operating point
+with EN low: gmin and source stepping failed and the transient operating point stopped with a
+timestep too small at node rxp. The same samples passed with the schematic integrator, whose
+fingers share one mismatch draw, and 1 Gohm from every inner node of the stage to VSS did not
+help. Every run now sets ngspice's rshunt to 1e12 ohm, 1 pA at 1 V on each node, which is well
+below the leakage of any node it touches, and both samples then have an operating point.
+
+Input pair of 40 um for the offset
+----------------------------------
+At 32 Mb/s the input pair sets most of the offset (30 samples give 2.0 mV sigma in each mode
+and 2.49 mV for the larger of the two at the fast corner). A 40 um by 1 um input pair was tried,
+and on the extracted integrator the 4 Mb/s gain at the slow corner, 1.08 V, 85 C fell to
+22.0 dB. The change was dropped and its cause was not pursued.
+
+Timestep too small at the input pad
+-----------------------------------
+The kit's cap_cmim has 55 mohm in series, so CC1 has an inner node with a time constant of
+0.27 ps. In the CI-style run of the integrator's final sizes, offset sample 28 at tt stopped at
+1.75 us with a timestep too small at rxp in its 4 Mb/s transient, and the start-up fault runs of
+the wake bench stopped the same way at the slow corner, which no longer counts as a catch. The
+offset bench's 4 Mb/s transient now takes 1 ns steps, and the wake bench limits its steps to
+0.25 ns at 32 Mb/s and 0.5 ns at 4 Mb/s; both failing runs then go through. A larger pad
+capacitance (1 pF) and a second-order gear method did not help.
