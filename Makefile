@@ -74,10 +74,12 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/rx_integrator.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s build/layout/rx_integrator.gds || { cat build/layout/magic.log; exit 1; }
 
-# the drawn integrator, matched and extracted, then its one-stage gain and common mode at tt
+# the drawn integrator, matched and extracted, then its one-stage gain and the chain's gain and
+# common mode at tt on it
 extract: layout netlists
 	signoff extract signoff/rx_integrator.toml rx_integrator
 	signoff sim signoff/rx_integrator.toml stage --corner tt -j 2
+	signoff sim $(CONFIG) gain --corner tt --at vdd=1.2 --at temp=27
 
 model:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1

@@ -136,7 +136,12 @@ and the input coupling are settled when EN rises.
 Results
 -------
 
-Worst value over every corner, crossing and mismatch sample that the row asks for, from the CI run of the first cut (signoff run signoff/volley_rx.toml in a clean clone, signoff 1.6c). Every measured figure comes from the schematic netlists with estimated wire loads; none comes from the model or from an extracted layout. Rows not met and rows whose part is not built yet are listed in signoff/pending.
+Worst value over every corner, crossing and mismatch sample that each row asks for, from
+``signoff run signoff/volley_rx.toml`` in the CI run of a clean clone (commit 2a5cef4, ``bash .ci/run`` in a fresh clone). S1 and S2 are
+the drawn integrator, extracted by Magic with its wiring capacitance (capacitance only); the
+other blocks are schematic netlists with estimated wire loads. signoff words every status "on
+the schematic" in this configuration, because part of the chain is schematic. No figure comes
+from the model, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -148,37 +153,37 @@ Worst value over every corner, crossing and mismatch sample that the row asks fo
      - Status
    * - two-stage gain at the end of integration, 32 Mb/s
      - at least 24 dB
-     - 24.952 dB
+     - 28.202 dB
      - slow temp=-20 vdd=1.08
      - met on the schematic
    * - two-stage gain at the end of integration, 4 Mb/s
      - at least 30 dB
-     - 27.473 dB
-     - slow temp=-20 vdd=1.08
-     - missed on the schematic
+     - 32.079 dB
+     - slow temp=85 vdd=1.08
+     - met on the schematic
    * - second-stage output common mode at the end of integration, 32 Mb/s
      - at least 0.45 V
-     - 0.81212 V
+     - 0.73621 V
      - fast temp=85 vdd=1.08
      - met on the schematic
    * - second-stage output common mode at the end of integration, 4 Mb/s
      - at least 0.45 V
-     - 0.7573 V
+     - 0.69403 V
      - fast temp=85 vdd=1.08
      - met on the schematic
    * - input-referred offset, untrimmed, fixed-seed mismatch samples
      - at most 2.5 mV
-     - 2.4394 mV
-     - slow, sigma of 30 samples
+     - 2.4889 mV
+     - fast, sigma of 30 samples
      - met on the schematic
    * - input-referred noise at 32 Mb/s, a .noise estimate weighted by the integration window
      - at most 250 uV rms
-     - 164.98 uV rms
-     - fast temp=85
+     - 214.19 uV rms
+     - slow temp=85
      - met on the schematic
    * - enable to first correct decision at 32 Mb/s, bias starting from zero current
      - at most 1000 ns
-     - 164.06 ns
+     - 179.69 ns
      - slow
      - met on the schematic
    * - enable to first correct decision at 4 Mb/s, bias starting from zero current
@@ -188,17 +193,17 @@ Worst value over every corner, crossing and mismatch sample that the row asks fo
      - met on the schematic
    * - supply current at 32 Mb/s
      - at most 300 uA
-     - 30.413 uA
+     - 39.589 uA
      - tt
      - met on the schematic
    * - supply current at 4 Mb/s
      - at most 60 uA
-     - 8.9045 uA
+     - 10.853 uA
      - tt
      - met on the schematic
    * - powered-down supply current with the bias divider on
      - at most 1 uA
-     - 0.53562 uA
+     - 0.57175 uA
      - fast temp=85 vdd=1.32
      - met on the schematic
    * - whole chain, 127-bit PRBS7 at 10 mV peak differential, 32 Mb/s, errors including missing decisions
@@ -218,7 +223,7 @@ Worst value over every corner, crossing and mismatch sample that the row asks fo
      - met on the schematic
    * - stability of the cross-coupled loop, gm34/gm56 at mid-window, worst stage and mode
      - at most 0.9
-     - 0.53458
+     - 0.76314
      - fast temp=85 vdd=1.32
      - met on the schematic
    * - beta-multiplier start-up from zero current, after EN and after a supply ramp
@@ -228,75 +233,235 @@ Worst value over every corner, crossing and mismatch sample that the row asks fo
      - met on the schematic
    * - two-stage gain of the model against the transistors at the same corner, worst mode
      - at most 1.5 dB
-     - not measured
+     - 
      - 
      - not measured
    * - model error rate at 6 mV peak differential, 32 Mb/s, 2.5 mV fixed offset and the estimated noise, at least 3 million bits
      - at most 1e-06
-     - not measured
+     - 
      - 
      - not measured (stretch)
    * - self-checking bench of the control logic around the model
      - at most 0
-     - not measured
+     - 
      - 
      - not measured
    * - reset test in Icarus, outputs after reset that are unknown
      - at most 0
-     - not measured
+     - 
      - 
      - not measured
    * - routing and DRC violations of the control logic after the stock OpenROAD flow
      - at most 0
-     - not measured
+     - 
      - 
      - not measured
    * - worst setup and hold slack at the slow corner with a 5 % derate
      - at least 0 ns
-     - not measured
+     - 
      - 
      - not measured
    * - worst setup and hold slack at the fast corner with a 5 % derate
      - at least 0 ns
-     - not measured
+     - 
      - 
      - not measured
    * - cascode drain-source voltage at the end of the window, worst stage and mode
      - at least 0.25 V
-     - 0.27519 V
+     - 0.26222 V
      - fast temp=85 vdd=1.08
      - met on the schematic
    * - cross-pair tail voltage at the end of the window, worst stage and mode
      - at least 0.1 V
-     - 0.11228 V
+     - 0.11606 V
      - slow temp=-20 vdd=1.08
      - met on the schematic
    * - lower -3 dB frequency of the input coupling from a 50 ohm source
      - at most 10 kHz
-     - 7.552 kHz
+     - 7.5346 kHz
      - fast temp=-20
      - met on the schematic
 
-Figures marked schematic come from the xschem netlists with estimated wire loads, simulated by
-``signoff`` with the kit's models. No block is drawn yet, so no figure comes from an extracted
-layout, and no figure comes from the model. The noise figure is an estimate: .noise on S1 held
-at mid-window, weighted by the integration window (|sin(pi f T)/(pi f T)|^2 with T = 14.1 ns),
-from 1 kHz to 10 GHz.
+The offset row is the sigma over 30 samples of the larger of the two modes' offsets in each
+sample. Each mode alone gives 1.94, 1.94 and 2.01 mV at 32 Mb/s and 2.06, 1.99 and 2.07 mV at 4 Mb/s at tt, slow and fast. The extracted integrator adds a systematic offset of
+about 0.2 mV at the input at 32 Mb/s from its wiring: at tt the gain bench reads S2's
+differential output as +37.9 mV and -19.0 mV for bits of +0.5 mV and -0.5 mV.
+
+Crossings
+---------
+
+``make crossings`` ran each block's shortest bench at 1.08 V and both temperature ends, with ss
+transistors against wcs and bcs passives (slow, ss_bcs) and ff transistors against bcs and wcs
+passives (fast, ff_wcs), on the extracted integrator (``make crossings JOBS=8`` on the design of
+commit 976acd4, 6 min 50 s on 8 cores). Every row was met. The thinnest are the cross tail at
+ss_bcs, -20 C (0.102 V against 0.1 V), the cascode headroom at the fast corner, 85 C (0.262 V
+against 0.25 V) and the 4 Mb/s gain at the slow corner, 85 C (32.08 dB against 30 dB).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - slow, -20 C
+     - slow, 85 C
+     - fast, -20 C
+     - fast, 85 C
+     - ss_bcs, -20 C
+     - ss_bcs, 85 C
+     - ff_wcs, -20 C
+     - ff_wcs, 85 C
+   * - gain 32 Mb/s (dB)
+     - 28.2
+     - 28.46
+     - 38
+     - 36.92
+     - 33.8
+     - 33.62
+     - 32.86
+     - 32.18
+   * - gain 4 Mb/s (dB)
+     - 32.32
+     - 32.08
+     - 42.35
+     - 42.8
+     - 38.35
+     - 38.35
+     - 36.51
+     - 37.51
+   * - S2 common mode 32 Mb/s (V)
+     - 0.9783
+     - 0.8799
+     - 0.8782
+     - 0.7362
+     - 0.9184
+     - 0.7876
+     - 0.9494
+     - 0.842
+   * - S2 common mode 4 Mb/s (V)
+     - 0.9445
+     - 0.8566
+     - 0.836
+     - 0.694
+     - 0.88
+     - 0.7607
+     - 0.9134
+     - 0.8047
+   * - cascode Vds (V)
+     - 0.5238
+     - 0.4633
+     - 0.3657
+     - 0.2622
+     - 0.4683
+     - 0.38
+     - 0.4314
+     - 0.3646
+   * - cross tail (V)
+     - 0.1161
+     - 0.1632
+     - 0.2213
+     - 0.2495
+     - 0.1021
+     - 0.1421
+     - 0.2361
+     - 0.2717
+   * - gm34/gm56
+     - 0.5316
+     - 0.617
+     - 0.6353
+     - 0.7173
+     - 0.5676
+     - 0.6546
+     - 0.5981
+     - 0.6635
+   * - start-up (ns)
+     - 114.2
+     - 113.4
+     - 99.5
+     - 95.5
+     - 104.6
+     - 102.4
+     - 109.5
+     - 105.5
+   * - input corner (kHz)
+     - 5.16
+     - 5.058
+     - 7.539
+     - 7.391
+     - 7.548
+     - 7.4
+     - 5.156
+     - 5.054
+   * - chain errors, 32 Mb/s
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The window bench ran at the same crossings. Integration starts within 0.29 ns of INT1, and the
+precharge is released 0.07 ns to 0.13 ns before INT1 rises at every crossing. S1's output and
+S2's input common mode move less than 3 mV during the S2 window. The sampler's reset lifts S2's
+outputs 80 mV to 117 mV above VDD at the start of its window, and its kickback lowers S2's common
+mode by 67 mV to 87 mV after each decision.
+
+Mismatch of the loop gain
+-------------------------
+
+``make mismatch`` ran the loop bench over 30 fixed-seed mismatch samples at the slow corner
+(1.08 V, -20 C) and at the fast corner (1.32 V, 85 C) on the extracted integrator (design of
+commit 976acd4). The largest gm34/gm56 was 0.774 at the slow corner and 1.006 at the fast
+corner, where 25 of 30 samples exceeded 0.9; without mismatch the figure there is 0.763. The
+loop gain that sets the gain, gm3/(gc + gds1 + gds3), is about 0.8 of this ratio (see the gain
+budget of the design review), so the worst sample stays below 1. The plan's bound of 0.9 with
+mismatch is not met, and the item is listed in signoff/pending.
+
+Layout
+------
+
+The integrator is drawn by ``layout/rx_integrator.tcl`` with the kit's Magic device generators.
+From the bottom up: the tail mirrors with dummies, the input pair in common centroid (P N N P P
+N N P) with dummies, the cross pair interdigitated on the same 2 um grid, the cascodes in two
+stacked rows, the PMOS precharge and steering devices in an n-well ring, and CS, CF, CF, CS in
+one symmetric row. The cell is 4895 um2. Extraction puts 22.3 fF and 22.8 fF of wiring on the
+cascode sources PP and PN, 13.2 fF on each output and 203 fF on all nets together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check (signoff/rx_integrator.toml)
+     - Result
+   * - DRC, the kit's KLayout deck
+     - 0 errors
+   * - LVS, Magic and netgen
+     - match, 31 devices and 13 ports
+   * - stage_fast, one-stage gain at 32 Mb/s, at least 10 dB
+     - 11.50 dB at the slow corner, 1.08 V, -20 C, the least of 12 values up to 18.37 dB (CI run of commit 2a5cef4)
+   * - planted fault cross_drain_on_pn (M4F's drain on PN)
+     - caught by LVS
+
+The 10 dB limit is S1's share of the 24 dB two-stage row. S2 gains about 5 dB more than S1,
+because it carries no coupling load and integrates 1.5 ns longer, and the coupling costs about
+0.5 dB.
+
+.. image:: rx_integrator_layout.png
+
+The drawn integrator, from ``klayout -zz -r layout/plot.py -rd gds=build/layout/rx_integrator.gds
+-rd png=doc/rx_integrator_layout.png``.
+
+.. image:: gain_corners.png
+
+Two-stage gain at every corner and crossing of the gain rows, from spec/values.csv of the CI run
+(commit 2a5cef4, ``bash .ci/run`` in a fresh clone), drawn by ``python3 -m volleyrx plot gain``. The dotted lines are the limits at 32 Mb/s
+(24 dB) and at 4 Mb/s (30 dB).
 
 .. image:: waves_fast.png
 
 S1 and S2 outputs over the last three periods of the gain bench at tt, 1.2 V, 27 C, 32 Mb/s, with
-alternate bits of +0.5 mV and -0.5 mV, from the schematic. The run is
-``signoff sim signoff/volley_rx.toml gain --corner tt --at vdd=1.2 --at temp=27``, and the plot is
-made by ``python3 -m volleyrx plot waves`` from its waves_fast.txt. It gave 31.4 dB at 32 Mb/s and
-34.2 dB at 4 Mb/s.
-
-.. image:: gain_corners.png
-
-Two-stage gain at every corner and crossing of the gain rows, from the CI run of the first cut
-(spec/values.csv of ``signoff run signoff/volley_rx.toml``, schematic), drawn by
-``python3 -m volleyrx plot gain``. The dotted lines are the limits at 32 Mb/s (24 dB) and at
-4 Mb/s (30 dB). The slow corner at 1.08 V misses the 4 Mb/s limit.
+alternate bits of +0.5 mV and -0.5 mV, on the extracted integrator. The run is ``signoff sim
+signoff/volley_rx.toml gain --corner tt --at vdd=1.2 --at temp=27`` on commit 2a5cef4, which gave
+35.10 dB at 32 Mb/s and 39.40 dB at 4 Mb/s, and the plot is made by ``python3 -m volleyrx plot waves`` from its waves_fast.txt.
 
 Benches
 -------
@@ -381,6 +546,9 @@ Usage
 
 ``make typ MODE=fast`` runs the 127-bit chain at typical and prints its decisions and errors;
 ``MODE=slow`` runs the 32-bit pattern at 4 Mb/s. ``make corners`` runs the same at every corner,
-and ``make noise`` the noise estimate in the mode's window. ``make check`` builds the netlists
+and ``make noise`` the noise estimates of both windows, each labelled an estimate. ``make check`` builds the netlists
 and stimuli, runs the tests of the measurement package, and runs ``signoff run`` on every
-configuration in signoff/. ``make extract`` and ``make model`` are not built yet and fail.
+configuration in signoff/. ``make layout`` draws the integrator into build/layout, and ``make extract`` extracts it
+through ``signoff extract`` and runs its one-stage gain and the chain's gain and common mode at
+tt on it. ``make window``, ``make crossings`` and ``make mismatch`` run the records above,
+outside CI. ``make model`` is not built yet and fails.

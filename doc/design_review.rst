@@ -78,12 +78,15 @@ Findings
      - The cascode-source pole costs 2.3 dB a stage at the slow corner, -20 C, fast mode.
      - Worst fast gain near 27.6 dB, still above 24 dB.
      - Budget restated; P is kept short.
-     - Row gain_fast at every corner and crossing. The extracted run waits for the layout.
+     - Row gain_fast at every corner and crossing on the extracted integrator, and row
+       stage_fast of its own configuration.
    * - 10
      - A three-sigma step of the base cross device raises the slow-mode loop gain to 0.66.
      - None against the 0.9 row; the budget was wrong.
      - Budget restated.
-     - Row loop_gain in both modes. Loop gain with mismatch samples has not been run.
+     - Row loop_gain in both modes. ``make mismatch`` (30 samples, extracted integrator) gives
+       at most 0.774 at the slow corner and 1.006 at the fast corner, 1.32 V, 85 C, so the
+       restated bound is not met with mismatch; listed in signoff/pending.
    * - 11
      - The slow-mode gain of 38 dB was optimistic by about 1.5 dB.
      - None against the 30 dB row.
