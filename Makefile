@@ -23,7 +23,7 @@ else
 $(error MODE is fast or slow)
 endif
 
-.PHONY: all netlists stimuli typ corners noise check test layout extract model clean
+.PHONY: all netlists stimuli typ corners noise window crossings mismatch check test layout extract model clean
 
 all: netlists stimuli
 

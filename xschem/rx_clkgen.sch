@@ -259,7 +259,7 @@ C {lab_pin.sym} 4420 -100 0 1 {name=l249 sig_type=std_logic lab=INT1}
 C {lab_pin.sym} 4380 -70 0 0 {name=l250 sig_type=std_logic lab=INT1_N}
 C {lab_pin.sym} 4420 -40 0 1 {name=l251 sig_type=std_logic lab=int1_stack2}
 C {lab_pin.sym} 4420 -70 0 1 {name=l252 sig_type=std_logic lab=VSS}
-T {35 fF in 150 ps at ss} 4460 -50 0 0 0.2 0.2 {}
+T {3u, stacked with M57: 35 fF in 150 ps at ss} 4460 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4400 200 0 0 {name=M37 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4420 170 0 1 {name=l255 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4380 200 0 0 {name=l256 sig_type=std_logic lab=pre1_en}
@@ -295,7 +295,7 @@ C {lab_pin.sym} 4420 1100 0 1 {name=l285 sig_type=std_logic lab=INT2}
 C {lab_pin.sym} 4380 1130 0 0 {name=l286 sig_type=std_logic lab=INT2_N}
 C {lab_pin.sym} 4420 1160 0 1 {name=l287 sig_type=std_logic lab=int2_stack2}
 C {lab_pin.sym} 4420 1130 0 1 {name=l288 sig_type=std_logic lab=VSS}
-T {35 fF in 150 ps at ss} 4460 1150 0 0 0.2 0.2 {}
+T {3u, stacked with M59: 35 fF in 150 ps at ss} 4460 1150 0 0 0.2 0.2 {}
 T {sampler and flop clocks} 5600 -300 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5600 -200 0 0 {name=M43 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5620 -230 0 1 {name=l292 sig_type=std_logic lab=VDD}
