@@ -3,7 +3,8 @@ PYTHON ?= python3
 CONFIG := signoff/volley_rx.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := rx_input_bias rx_integrator rx_couple rx_sampler rx_clkgen rx_bias
-NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
+NETLISTS := $(BLOCKS:%=build/xschem/%.spice) build/ctrl/rx_ctrl.spice
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 STIMULI := build/stim/chain_fast.inc build/stim/chain_slow.inc build/stim/wake.inc
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 VENV := .venv
@@ -23,7 +24,7 @@ else
 $(error MODE is fast or slow)
 endif
 
-.PHONY: all netlists stimuli typ corners noise window crossings mismatch check test layout extract model clean
+.PHONY: all netlists stimuli typ corners noise window crossings mismatch check test layout extract model logic flow clean
 
 all: netlists stimuli
 
@@ -61,6 +62,15 @@ mismatch: netlists layout
 	signoff sim sweep/mismatch.toml loop --corner slow --at vdd=1.08 --at temp=-20 -j $(JOBS) --out build/mismatch/slow
 	signoff sim sweep/mismatch.toml loop --corner fast --at vdd=1.32 --at temp=85 -j $(JOBS) --out build/mismatch/fast
 
+# control logic around the model and its reset test in Icarus
+logic: netlists | $(VENV)/bin/python
+	@mkdir -p build/logic
+	python3 -m volleyrx logic --dir build/logic --netlist build/ctrl/rx_ctrl.v
+
+# control logic through the stock OpenROAD flow, routed and timed at both corners
+flow:
+	bash flow/run.sh build/flow
+
 test: | $(VENV)/bin/python
 	python3 -m pytest -q -p no:cacheprovider tests
 
@@ -81,8 +91,15 @@ extract: layout netlists
 	signoff sim signoff/rx_integrator.toml stage --corner tt -j 2
 	signoff sim $(CONFIG) gain --corner tt --at vdd=1.2 --at temp=27
 
-model:
-	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
+# the model fitted from block runs at tt, its gain against the transistors and its error rate,
+# then the error rate against amplitude and its plot for the datasheet
+model: netlists layout | $(VENV)/bin/python
+	signoff sim $(CONFIG) model --corner tt --out build/model
+	@grep -E "gain_error_db|model_.*_db|transistor_.*_db|^ber|^bits" build/model/spec/model/tt/command.log
+	python3 -m volleyrx ber-curve build/model/spec/model/tt/model_parameters.json \
+	  --amplitudes-mv 2.5 2.75 3 3.25 3.5 3.75 4 4.5 5 6 --bits 1000000 \
+	  --dir build/model/curve --out build/model/ber_curve.csv
+	python3 -m volleyrx plot ber build/model/ber_curve.csv --out doc/model_ber.png
 
 clean:
 	rm -rf build
@@ -92,6 +109,13 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem "$(HOME)/.xschem"
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^.subckt $* ' $@ || { cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+# the control logic, synthesized by the stock flow and written as SPICE over the kit's cells
+build/ctrl/rx_ctrl.v: rtl/rx_ctrl.sv flow/config.mk flow/constraint.sdc flow/run.sh
+	bash flow/run.sh synth build/ctrl
+
+build/ctrl/rx_ctrl.spice: build/ctrl/rx_ctrl.v volleyrx/gates.py | $(VENV)/bin/python
+	python3 -m volleyrx gates $< --cells $(KIT_CELLS) --top rx_ctrl --out $@
 
 # stimuli, bit 0 at the first clock rise that the bench reads
 build/stim/chain_fast.inc: $(wildcard volleyrx/*.py) | $(VENV)/bin/python
@@ -104,8 +128,8 @@ build/stim/chain_slow.inc: $(wildcard volleyrx/*.py) | $(VENV)/bin/python
 
 build/stim/wake.inc: $(wildcard volleyrx/*.py) | $(VENV)/bin/python
 	@mkdir -p build/stim
-	python3 -m volleyrx stimulus --pattern wake --bits 40 --period 31.25e-9 --clk0 31.25e-9 --amplitude 10e-3 --rise 1e-9 --node fast --out build/stim/wake_fast.inc
-	python3 -m volleyrx stimulus --pattern wake --bits 40 --period 250e-9 --clk0 250e-9 --amplitude 10e-3 --rise 1e-9 --node slow --out build/stim/wake_slow.inc
+	python3 -m volleyrx stimulus --pattern wake --bits 34 --period 31.25e-9 --clk0 31.25e-9 --amplitude 10e-3 --rise 1e-9 --node fast --out build/stim/wake_fast.inc
+	python3 -m volleyrx stimulus --pattern wake --bits 13 --period 250e-9 --clk0 250e-9 --amplitude 10e-3 --rise 1e-9 --node slow --out build/stim/wake_slow.inc
 	cat build/stim/wake_fast.inc build/stim/wake_slow.inc > $@
 
 $(VENV)/bin/python: requirements.txt

@@ -18,7 +18,7 @@ rsn stim_n rxn 50
 cpadp rxp 0 200f
 cpadn rxn 0 200f
 
-xdut vdd 0 rxp rxn clk en mode dout volley_rx
+xdut vdd 0 rxp rxn clk en mode dout ready volley_rx
 * DOUT into a kit gate input over a wire
 xwdout dout 0 cparasitic C=20f
 xload dout_b dout vdd 0 sg13g2_inv_1

@@ -24,10 +24,9 @@ rsn stim_n rxn 50
 cpadp rxp 0 200f
 cpadn rxn 0 200f
 
-xdut vdd 0 rxp rxn clk en mode dout volley_rx
-* DOUT into a kit gate input over a wire
-xwdout dout 0 cparasitic C=20f
-xload dout_b dout vdd 0 sg13g2_inv_1
+* the chain without its control logic; the sampler's decision into the flop input of rx_ctrl
+xdut vdd 0 rxp rxn clk en mode q rx_front
+xloadq q_b q vdd 0 sg13g2_inv_1
 
 .control
 set wr_singlescale

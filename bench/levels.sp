@@ -17,7 +17,9 @@ rsn rxn 0 50
 cpadp rxp 0 200f
 cpadn rxn 0 200f
 
-xdut vdd 0 rxp rxn clk en mode dout volley_rx
+* the chain without its control logic; the sampler's decision into the flop input of rx_ctrl
+xdut vdd 0 rxp rxn clk en mode q rx_front
+xloadq q_b q vdd 0 sg13g2_inv_1
 
 .control
 save v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n) v(xdut.g2p) v(xdut.g2n)

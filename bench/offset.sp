@@ -1,6 +1,7 @@
 volley_rx input-referred offset
 * a rising staircase from -9 to +9 mV in 0.75 mV steps, one step a bit, in both modes
-* with the same mismatch draw; the offset is the input at which the decisions change
+* with the same mismatch draw; the offset is the input at which the decisions change. Each
+* decision is read at the sampler's output Q at the clock fall, where rx_ctrl captures it.
 
 .include $ROOT/spice/volley_rx.spice
 
@@ -50,27 +51,29 @@ rsn stim_n rxn 50
 cpadp rxp 0 200f
 cpadn rxn 0 200f
 
-xdut vdd 0 rxp rxn clk en mode dout volley_rx
+* the chain without its control logic; the sampler's decision into the flop input of rx_ctrl
+xdut vdd 0 rxp rxn clk en mode q rx_front
+xloadq q_b q vdd 0 sg13g2_inv_1
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(dout) v(stim_p) v(stim_n)
+save v(clk) v(q) v(stim_p) v(stim_n)
 
 let tstop = tclk0 + 26.5*per
 tran 0.5n $&tstop
 let vin = v(stim_p) - v(stim_n)
-wrdata offset_fast.txt v(clk) v(dout) vin
+wrdata offset_fast.txt v(clk) v(q) vin
 
 alterparam per=250n
 alterparam mode=0
 reset
-save v(clk) v(dout) v(stim_p) v(stim_n)
+save v(clk) v(q) v(stim_p) v(stim_n)
 let tstop = tclk0 + 26.5*per
 * 1 ns steps: one mismatch sample stalled at rxp with a timestep too small at 2 ns
 tran 1n $&tstop
 let vin = v(stim_p) - v(stim_n)
-wrdata offset_slow.txt v(clk) v(dout) vin
+wrdata offset_slow.txt v(clk) v(q) vin
 .endc
 
 .end

@@ -15,14 +15,14 @@ rsn rxn 0 50
 cpadp rxp 0 200f
 cpadn rxn 0 200f
 
-xdut vdd 0 rxp rxn clk en mode dout volley_rx
+xdut vdd 0 rxp rxn clk en mode dout ready volley_rx
 
 .control
-save i(vdd) v(xdut.vcas) v(xdut.vcm2)
+save i(vdd) v(xdut.xfront.vcas) v(xdut.xfront.vcm2)
 tran 0.5n 375n
 meas tran isleep avg i(vdd) from=62.5n to=375n
-meas tran vcas0 find v(xdut.vcas) at=0
-meas tran vcm20 find v(xdut.vcm2) at=0
+meas tran vcas0 find v(xdut.xfront.vcas) at=0
+meas tran vcm20 find v(xdut.xfront.vcm2) at=0
 let current_ua = -isleep*1e6
 
 * the taps must be settled by the operating point, or the transient started from a guess

@@ -19,7 +19,7 @@ rsn stim_n rxn 50
 cpadp rxp 0 200f
 cpadn rxn 0 200f
 
-xdut vdd 0 rxp rxn clk en mode dout volley_rx
+xdut vdd 0 rxp rxn clk en mode dout ready volley_rx
 
 .control
 save i(vdd)

@@ -1,6 +1,9 @@
 volley_rx wake-up
-* EN rises with the bias at zero current and the divider settled, in each clock phase:
-* in the S1 precharge after a rise, in the S1 window, and with the clock low
+* EN rises with the bias at zero current and the divider settled, just after a clock rise,
+* which gives the longest wait for READY, and just ahead of one, which gives the bias the least
+* time before READY, because the window that follows is the first full one. READY comes
+* about 26 periods into a record at 32 Mb/s and 5 at 4 Mb/s, so each record runs on for
+* 8 decisions under READY.
 * The maximum steps are 0.25 ns and 0.5 ns, because the 55 mohm in series with the
 * kit's MIM stalled the input coupling with a timestep too small in a start-up fault run.
 
@@ -25,10 +28,12 @@ rsns slow_n rxn {rslow}
 cpadp rxp 0 200f
 cpadn rxn 0 200f
 
-xdut vdd 0 rxp rxn clk en mode dout volley_rx
-* DOUT into a kit gate input over a wire
+xdut vdd 0 rxp rxn clk en mode dout ready volley_rx
+* DOUT and READY each into a kit gate input over a wire
 xwdout dout 0 cparasitic C=20f
 xload dout_b dout vdd 0 sg13g2_inv_1
+xwready ready 0 cparasitic C=20f
+xloadr ready_b ready vdd 0 sg13g2_inv_1
 
 .control
 set wr_singlescale
@@ -37,48 +42,34 @@ set wr_vecnames
 * fast mode
 alterparam phase=0.5n
 reset
-save v(clk) v(dout)
-let tstop = 40.5*per
+save v(clk) v(dout) v(ready)
+let tstop = 34.5*per
 tran 0.5n $&tstop 0 0.25n
-wrdata wake_fast_1.txt v(clk) v(dout)
+wrdata wake_fast_1.txt v(clk) v(dout) v(ready)
 
-alterparam phase=7.8125n
+alterparam phase=30.5n
 reset
-save v(clk) v(dout)
-let tstop = 40.5*per
+save v(clk) v(dout) v(ready)
+let tstop = 34.5*per
 tran 0.5n $&tstop 0 0.25n
-wrdata wake_fast_2.txt v(clk) v(dout)
-
-alterparam phase=23.4375n
-reset
-save v(clk) v(dout)
-let tstop = 40.5*per
-tran 0.5n $&tstop 0 0.25n
-wrdata wake_fast_3.txt v(clk) v(dout)
+wrdata wake_fast_2.txt v(clk) v(dout) v(ready)
 
 * slow mode
 alterparam per=250n
 alterparam mode=0
 alterparam phase=0.5n
 reset
-save v(clk) v(dout)
-let tstop = 40.5*per
+save v(clk) v(dout) v(ready)
+let tstop = 13.5*per
 tran 2n $&tstop 0 0.5n
-wrdata wake_slow_1.txt v(clk) v(dout)
+wrdata wake_slow_1.txt v(clk) v(dout) v(ready)
 
-alterparam phase=62.5n
+alterparam phase=249n
 reset
-save v(clk) v(dout)
-let tstop = 40.5*per
+save v(clk) v(dout) v(ready)
+let tstop = 13.5*per
 tran 2n $&tstop 0 0.5n
-wrdata wake_slow_2.txt v(clk) v(dout)
-
-alterparam phase=187.5n
-reset
-save v(clk) v(dout)
-let tstop = 40.5*per
-tran 2n $&tstop 0 0.5n
-wrdata wake_slow_3.txt v(clk) v(dout)
+wrdata wake_slow_2.txt v(clk) v(dout) v(ready)
 .endc
 
 .end

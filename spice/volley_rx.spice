@@ -1,6 +1,7 @@
 * volley_rx receiver front end
 
-.subckt volley_rx VDD VSS RXP RXN CLK EN MODE DOUT
+* analog chain, from the pads to the sampler's decision Q
+.subckt rx_front VDD VSS RXP RXN CLK EN MODE Q
 
 * bias and phases
 xbias VDD VSS EN VBN rx_bias
@@ -14,15 +15,21 @@ xs1 VDD VSS G1P G1N S1P S1N PRE1_N INT1 FAST SLOW VBN VCAS INT1_N rx_integrator
 xcpl VDD VSS S1P S1N G2P G2N VCM2 PRE1_N rx_couple
 xs2 VDD VSS G2P G2N S2P S2N PRE2_N INT2 FAST SLOW VBN VCAS INT2_N rx_integrator
 
-* decision
+* sampler
 xsa VDD VSS S2P S2N SCLK Q QN EN rx_sampler
-xff DOUT DOUT_N FCLK Q EN VDD VSS sg13g2_dfrbp_1
 
 * wiring between blocks
 xwq Q VSS cparasitic C=5f
-xwfclk FCLK VSS cparasitic C=10f
 xwvbn VBN VSS cparasitic C=20f
 xwvcas VCAS VSS cparasitic C=20f
 xwvcm2 VCM2 VSS cparasitic C=10f
 
+.ends rx_front
+
+* the macro: the chain, and the control logic that registers its decision, raises READY and
+* takes MODE while EN is low
+.subckt volley_rx VDD VSS RXP RXN CLK EN MODE DOUT READY
+xfront VDD VSS RXP RXN CLK EN MODE_Q Q rx_front
+xctrl VDD VSS CLK EN MODE Q DOUT READY MODE_Q rx_ctrl
+xwmode MODE_Q VSS cparasitic C=5f
 .ends volley_rx

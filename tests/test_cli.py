@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from volleyrx.patterns import prbs7, slow_pattern, wake_pattern
-from waves import CLK0, PERIOD, VDD, fall_before, record, write_record
+from waves import CLK0, DELAY, PERIOD, VDD, fall_before, ready_wave, record, write_record
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -79,25 +79,42 @@ def test_errors_dout_at_half_supply(tmp_path):
     assert result.stdout.splitlines()[0] == "decisions: " + "x" * 127
 
 
+WAKE_HEADER = ("time", "v(clk)", "v(dout)", "v(ready)")
+
+
+def wake_record(bits, ready_bit=30, **faults):
+    time, clk, dout = record(bits, **faults)
+    return time, clk, dout, ready_wave(time, ready_bit)
+
+
 def test_wake(tmp_path):
     path = tmp_path / "wake.txt"
     bits = wake_pattern(200)
     en = CLK0 + 10.5 * PERIOD
-    write_record(path, record(bits, missing=set(range(25)), wrong={50}))
+    write_record(path, wake_record(bits, missing=set(range(25)), wrong={28}), WAKE_HEADER)
     result = run("wake", path, "--pattern", "wake", "--bits", 200, "--vdd", VDD,
                  "--en", en, "--name", "fast_ns")
     assert result.returncode == 0, result.stderr
     value = figures(result.stdout)["fast_ns"]
-    assert value == pytest.approx((fall_before(53) - en) * 1e9, abs=1e-3)
+    assert value == pytest.approx((fall_before(32) + DELAY - en) * 1e9, abs=0.01)
 
 
 def test_wake_failing_value(tmp_path):
     path = tmp_path / "wake.txt"
-    write_record(path, record(wake_pattern(200), wrong={199}))
+    write_record(path, wake_record(wake_pattern(200), wrong={199}), WAKE_HEADER)
     result = run("wake", path, "--pattern", "wake", "--bits", 200, "--vdd", VDD,
                  "--en", CLK0, "--name", "slow_ns")
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout) == {"slow_ns": 1e9}
+
+
+def test_wake_needs_ready(tmp_path):
+    path = tmp_path / "wake.txt"
+    write_record(path, record(wake_pattern(200)))
+    result = run("wake", path, "--pattern", "wake", "--bits", 200, "--vdd", VDD,
+                 "--en", CLK0, "--name", "fast_ns")
+    assert result.returncode != 0
+    assert "fast_ns" not in result.stdout
 
 
 def test_noise():
@@ -170,20 +187,21 @@ def test_decreasing_time_is_refused(tmp_path):
 def test_wake_takes_worst_record(tmp_path, order):
     bits = wake_pattern(200)
     en = CLK0 + 10.5 * PERIOD
-    records = [record(bits, wrong={20}), record(bits, wrong={60})]
+    records = [wake_record(bits, ready_bit=30), wake_record(bits, ready_bit=60)]
     paths = []
     for index in order:
         paths.append(tmp_path / f"wake{index}.txt")
-        write_record(paths[-1], records[index])
+        write_record(paths[-1], records[index], WAKE_HEADER)
     result = run("wake", *paths, "--pattern", "wake", "--bits", 200, "--vdd", VDD,
                  "--en", en, en, "--name", "fast_ns")
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout)["fast_ns"] == pytest.approx((fall_before(63) - en) * 1e9, abs=1e-3)
+    assert figures(result.stdout)["fast_ns"] == pytest.approx(
+        (fall_before(62) + DELAY - en) * 1e9, abs=0.01)
 
 
 def test_wake_needs_an_en_time_for_each_record(tmp_path):
     path = tmp_path / "wake.txt"
-    write_record(path, record(wake_pattern(200)))
+    write_record(path, wake_record(wake_pattern(200)), WAKE_HEADER)
     result = run("wake", path, path, "--pattern", "wake", "--bits", 200, "--vdd", VDD,
                  "--en", CLK0, "--name", "fast_ns")
     assert result.returncode == 1

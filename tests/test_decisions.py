@@ -3,7 +3,7 @@ import pytest
 
 from volleyrx.decisions import WAKE_FAIL, count_errors, crossings, format_decisions, wake_ns
 from volleyrx.patterns import prbs7, slow_pattern, wake_pattern
-from waves import CLK0, PERIOD, VDD, fall_before, record, rise
+from waves import CLK0, DELAY, PERIOD, VDD, fall_before, ready_wave, record, rise
 
 
 def shifted(bits, by):
@@ -121,65 +121,64 @@ def test_errors_never_below_missing():
 # wake
 
 EN = CLK0 + 10.5 * PERIOD
+READY_BIT = 30
 
 
-def wake(bits, en=EN, **faults):
+def wake(bits, en=EN, ready_bit=READY_BIT, low_again=None, **faults):
     time, clk, dout = record(bits, **faults)
-    return wake_ns(time, clk, dout, bits, VDD, en)
+    ready = ready_wave(time, ready_bit, low_again=low_again)
+    return wake_ns(time, clk, dout, ready, bits, VDD, en)
 
 
-def expected_wake(first):
-    return (fall_before(first + 2) - EN) * 1e9
+def expected_wake(bit):
+    return (fall_before(bit + 2) + DELAY - EN) * 1e9
 
 
-def test_wake_clean_starts_at_first_rise_after_en():
-    # bit 11 is the first whose own rise follows EN
+def test_wake_is_en_to_ready():
     bits = wake_pattern(200)
-    assert wake(bits) == pytest.approx(expected_wake(11), abs=1e-6)
-    assert expected_wake(11) == pytest.approx(64.0)
+    assert wake(bits) == pytest.approx(expected_wake(READY_BIT), abs=0.01)
 
 
-def test_wake_ignores_errors_before_en():
+def test_wake_ignores_errors_before_ready():
     bits = wake_pattern(200)
-    assert wake(bits, wrong=set(range(10))) == pytest.approx(expected_wake(11), abs=1e-6)
+    assert wake(bits, wrong=set(range(READY_BIT))) == pytest.approx(
+        expected_wake(READY_BIT), abs=0.01)
+    assert wake(bits, missing=set(range(READY_BIT))) == pytest.approx(
+        expected_wake(READY_BIT), abs=0.01)
 
 
-def test_wake_leftover_before_en_does_not_shorten():
-    # bit 10 is read after EN but its own rise is before EN
+@pytest.mark.parametrize("faults", [{"wrong": {READY_BIT}}, {"wrong": {60}},
+                                    {"missing": {199}}, {"wrong": {199}}])
+def test_wake_fails_on_any_wrong_decision_under_ready(faults):
+    assert wake(wake_pattern(200), **faults) == WAKE_FAIL
+
+
+def test_wake_fails_when_ready_falls_again():
+    assert wake(wake_pattern(200), low_again=120) == WAKE_FAIL
+
+
+def test_wake_fails_without_ready():
+    assert wake(wake_pattern(200), ready_bit=400) == WAKE_FAIL
+
+
+def test_wake_fails_with_ready_before_en():
+    assert wake(wake_pattern(200), ready_bit=5) == WAKE_FAIL
+
+
+def test_wake_needs_8_decisions_under_ready():
     bits = wake_pattern(200)
-    assert wake(bits, missing={11}) == pytest.approx(expected_wake(12), abs=1e-6)
-    assert wake(bits, missing={10}) == pytest.approx(expected_wake(11), abs=1e-6)
-
-
-@pytest.mark.parametrize("faults, first", [
-    ({"missing": {40}, "wrong": {60}}, 61),
-    ({"wrong": {40}, "missing": {60}}, 61),
-    ({"wrong": {40, 60}}, 61),
-    ({"wrong": {60}}, 61),
-    ({"wrong": {40}}, 41),
-    ({"missing": set(range(30))}, 30),
-])
-def test_wake_takes_last_error(faults, first):
-    bits = wake_pattern(200)
-    assert wake(bits, **faults) == pytest.approx(expected_wake(first), abs=1e-6)
-
-
-def test_wake_fails_on_wrong_last_decision():
-    bits = wake_pattern(200)
-    assert wake(bits, wrong={199}) == WAKE_FAIL
-    assert wake(bits, missing={199}) == WAKE_FAIL
-    assert wake(bits, wrong={198}) == pytest.approx(expected_wake(199), abs=1e-6)
-
-
-def test_wake_needs_32_decisions_after_en():
-    bits = wake_pattern(200)
-    assert wake(bits, en=rise(200 - 32) - PERIOD / 2) == pytest.approx(
-        (fall_before(200 - 32 + 2) - rise(200 - 32) + PERIOD / 2) * 1e9)
-    assert wake(bits, en=rise(200 - 31) - PERIOD / 2) == WAKE_FAIL
+    assert wake(bits, ready_bit=200 - 8) == pytest.approx(expected_wake(192), abs=0.01)
+    assert wake(bits, ready_bit=200 - 7) == WAKE_FAIL
 
 
 def test_wake_fails_with_dout_at_half_supply():
     bits = wake_pattern(200)
     time, clk, _ = record(bits)
     dout = np.full_like(time, VDD / 2)
-    assert wake_ns(time, clk, dout, bits, VDD, EN) == WAKE_FAIL
+    assert wake_ns(time, clk, dout, ready_wave(time, READY_BIT), bits, VDD, EN) == WAKE_FAIL
+
+
+def test_wake_fails_with_ready_at_half_supply():
+    bits = wake_pattern(200)
+    time, clk, dout = record(bits)
+    assert wake_ns(time, clk, dout, np.full_like(time, VDD / 2), bits, VDD, EN) == WAKE_FAIL

@@ -47,6 +47,14 @@ def record(bits, latency=2, wrong=(), missing=(), delay=DELAY, start_high=False)
     return time, clk, dout
 
 
+def ready_wave(time, bit, latency=2, delay=DELAY, low_again=None):
+    """READY rising with the decision of bit, and falling with that of low_again if given."""
+    changes = [(CLK0 + (bit + latency - 1) * PERIOD + PERIOD / 2 + delay, VDD)]
+    if low_again is not None:
+        changes.append((CLK0 + (low_again + latency - 1) * PERIOD + PERIOD / 2 + delay, 0.0))
+    return np.interp(time, *steps(0.0, changes, time[-1]))
+
+
 def rise(index):
     return CLK0 + index * PERIOD
 

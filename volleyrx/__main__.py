@@ -3,7 +3,7 @@ import re
 import shlex
 import sys
 
-from . import decisions, loop, noise, patterns, plots, stimulus, wrdata
+from . import decisions, gates, loop, noise, patterns, plots, stimulus, wrdata
 
 
 def figure(name, value):
@@ -26,9 +26,9 @@ def run_stimulus(arguments, argv):
                             arguments.amplitude, arguments.rise, command, arguments.node)
 
 
-def read_record(path):
+def read_record(path, names=("time", "v(clk)", "v(dout)")):
     table = wrdata.read_table(path, "time")
-    return [wrdata.column(table, path, name) for name in ("time", "v(clk)", "v(dout)")]
+    return [wrdata.column(table, path, name) for name in names]
 
 
 def run_errors(arguments, argv):
@@ -46,10 +46,10 @@ def run_wake(arguments, argv):
     bits = pattern_bits(arguments.pattern, arguments.bits)
     values = []
     for path, en_time in zip(arguments.file, arguments.en):
-        time, clk, dout = read_record(path)
+        time, clk, dout, ready = read_record(path, ("time", "v(clk)", "v(dout)", "v(ready)"))
         picked, _ = decisions.count_errors(time, clk, dout, bits, arguments.vdd,
                                            arguments.latency)
-        values.append(decisions.wake_ns(time, clk, dout, bits, arguments.vdd, en_time,
+        values.append(decisions.wake_ns(time, clk, dout, ready, bits, arguments.vdd, en_time,
                                         arguments.latency))
         print(f"decisions: {decisions.format_decisions(picked)} (EN at {en_time * 1e9:.4g} ns,"
               f" {values[-1]:.6g} ns)")
@@ -62,10 +62,10 @@ def run_offset(arguments, argv):
     found = []
     for path, name, start in zip(arguments.file, arguments.names, arguments.start):
         table = wrdata.read_table(path, "time")
-        time, clk, dout, vin = (wrdata.column(table, path, key)
-                                for key in ("time", "v(clk)", "v(dout)", "vin"))
-        trip = decisions.trip_point(time, clk, dout, vin, arguments.vdd, arguments.latency,
-                                    start)
+        time, clk, decision, vin = (wrdata.column(table, path, key)
+                                    for key in ("time", "v(clk)", arguments.decision, "vin"))
+        trip = decisions.trip_point(time, clk, decision, vin, arguments.vdd, arguments.latency,
+                                    start, arguments.at)
         value = OFFSET_FAIL if trip is None else trip * 1e3
         figure(name, value)
         found.append(value)
@@ -91,8 +91,52 @@ def run_loop(arguments, argv):
     figure("gain", value)
 
 
+def run_model(arguments, argv):
+    from . import model
+
+    figures, notes = model.run(arguments.header, arguments.netlist, arguments.top, arguments.dir)
+    for name, value in figures.items():
+        figure(name, value)
+    for note in notes:
+        print(f"note: {note}")
+
+
+def run_ber_curve(arguments, argv):
+    from . import model
+
+    points = model.ber_curve(arguments.parameters, arguments.dir,
+                             [amplitude * 1e-3 for amplitude in arguments.amplitudes_mv],
+                             arguments.bits)
+    with open(arguments.out, "w") as out:
+        out.write("amplitude_mv,bits,errors\n")
+        for amplitude, result in points:
+            out.write(f"{amplitude * 1e3:g},{result['bits']:.0f},{result['errors']:.0f}\n")
+            print(f"{amplitude * 1e3:g} mV: {result['errors']:.0f} errors in {result['bits']:.0f} bits")
+
+
+def run_gates(arguments, argv):
+    with open(arguments.netlist) as netlist, open(arguments.cells) as cells:
+        text = gates.to_spice(netlist.read(), cells.read(), arguments.top,
+                              "python3 -m volleyrx " + " ".join(shlex.quote(word) for word in argv))
+    with open(arguments.out, "w") as out:
+        out.write(text)
+
+
+def run_logic(arguments, argv):
+    from . import logic
+
+    for name, value in logic.run(arguments.dir, arguments.netlist).items():
+        figure(name, value)
+
+
 def run_plot(arguments, argv):
-    {"waves": plots.waves, "gain": plots.gain}[arguments.kind](arguments.file, arguments.out)
+    if arguments.kind == "wake":
+        if arguments.en is None:
+            raise ValueError("a wake plot needs --en")
+        plots.wake(arguments.file, arguments.out, arguments.en)
+    else:
+        {"waves": plots.waves, "gain": plots.gain, "ber": plots.ber}[arguments.kind](
+            arguments.file, arguments.out)
 
 
 OFFSET_FAIL = 99.0
@@ -159,6 +203,8 @@ def parser():
     command.add_argument("--start", type=float, nargs="+", required=True)
     command.add_argument("--latency", type=at_least_one, default=2)
     command.add_argument("--name", default="input_mv")
+    command.add_argument("--decision", default="v(dout)")
+    command.add_argument("--at", choices=["rise", "fall"], default="rise")
     command.set_defaults(run=run_offset)
 
     command = commands.add_parser("noise", help="input-referred rms noise in a window")
@@ -175,8 +221,36 @@ def parser():
     command.add_argument("--dir", required=True)
     command.set_defaults(run=run_loop)
 
+    command = commands.add_parser("model", help="fit the real-number model and judge it")
+    command.add_argument("--header", required=True)
+    command.add_argument("--netlist", required=True)
+    command.add_argument("--top", required=True)
+    command.add_argument("--dir", required=True)
+    command.set_defaults(run=run_model)
+
+    command = commands.add_parser("ber-curve", help="model error rate against amplitude")
+    command.add_argument("parameters")
+    command.add_argument("--amplitudes-mv", type=positive, nargs="+", required=True)
+    command.add_argument("--bits", type=at_least_one, required=True)
+    command.add_argument("--dir", required=True)
+    command.add_argument("--out", required=True)
+    command.set_defaults(run=run_ber_curve)
+
+    command = commands.add_parser("gates", help="a gate netlist as SPICE over the kit's cells")
+    command.add_argument("netlist")
+    command.add_argument("--cells", required=True)
+    command.add_argument("--top", required=True)
+    command.add_argument("--out", required=True)
+    command.set_defaults(run=run_gates)
+
+    command = commands.add_parser("logic", help="control logic bench and reset test in Icarus")
+    command.add_argument("--dir", required=True)
+    command.add_argument("--netlist")
+    command.set_defaults(run=run_logic)
+
     command = commands.add_parser("plot", help="a datasheet plot")
-    command.add_argument("kind", choices=["waves", "gain"])
+    command.add_argument("kind", choices=["waves", "gain", "wake", "ber"])
+    command.add_argument("--en", type=float)
     command.add_argument("file")
     command.add_argument("--out", required=True)
     command.set_defaults(run=run_plot)

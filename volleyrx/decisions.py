@@ -2,7 +2,7 @@ import numpy as np
 
 HIGH = 0.7
 LOW = 0.3
-WAKE_DECISIONS = 32
+WAKE_DECISIONS = 8
 WAKE_FAIL = 1e9
 
 
@@ -24,10 +24,19 @@ def decide(time, dout, instants, vdd):
             for value in values]
 
 
-def read_decisions(time, clk, dout, vdd, start=0.0):
+def read_decisions(time, clk, dout, vdd, start=0.0, at="rise"):
+    """Clock rises from start, and the decision at each, or at the fall before it."""
     rises = crossings(time, clk, vdd / 2)
     rises = rises[rises >= start]
-    return rises, decide(time, dout, rises, vdd)
+    if at == "rise":
+        return rises, decide(time, dout, rises, vdd)
+    if at != "fall":
+        raise ValueError(f"decisions are read at a rise or a fall, not {at}")
+    falls = crossings(time, clk, vdd / 2, rising=False)
+    before = np.searchsorted(falls, rises) - 1
+    if rises.size and before[0] < 0:
+        rises, before = rises[1:], before[1:]
+    return rises, decide(time, dout, falls[before], vdd)
 
 
 def count_errors(time, clk, dout, bits, vdd, latency=2, start=0.0):
@@ -38,43 +47,41 @@ def count_errors(time, clk, dout, bits, vdd, latency=2, start=0.0):
     return picked, errors
 
 
-def wake_ns(time, clk, dout, bits, vdd, en_time, latency=2):
+def wake_ns(time, clk, dout, ready, bits, vdd, en_time, latency=2):
+    """EN to the rise of READY, or WAKE_FAIL unless every decision under READY is right."""
     rises, decisions = read_decisions(time, clk, dout, vdd)
-    falls = crossings(time, clk, vdd / 2, rising=False)
-
-    # skip bits whose own rise comes before EN, because their decisions may be
-    # left over from before EN and would shorten the figure
-    candidates = [index for index in range(len(bits))
-                  if index + latency < len(rises) and rises[index] > en_time]
-    if len(candidates) < WAKE_DECISIONS:
-        return WAKE_FAIL
-    last = candidates[-1]
-    if decisions[last + latency] != bits[last]:
+    flags = decide(time, ready, rises, vdd)
+    if any(flag != 0 for rise, flag in zip(rises, flags) if rise < en_time):
         return WAKE_FAIL
 
-    first = last
-    for index in reversed(candidates):
-        if decisions[index + latency] != bits[index]:
-            break
-        first = index
-
-    # capturing edge
-    capture = falls[falls < rises[first + latency]]
-    if capture.size == 0:
+    # bits whose own rise follows EN and whose decision is in the record
+    judged = [index for index in range(len(bits))
+              if index + latency < len(rises) and rises[index] > en_time]
+    if any(flags[index + latency] is None for index in judged):
         return WAKE_FAIL
-    return (capture[-1] - en_time) * 1e9
+    under = [index for index in judged if flags[index + latency] == 1]
+    if len(under) < WAKE_DECISIONS or under != judged[judged.index(under[0]):]:
+        return WAKE_FAIL
+    if any(decisions[index + latency] != bits[index] for index in under):
+        return WAKE_FAIL
+
+    ready_rises = crossings(time, ready, vdd / 2)
+    ready_rises = ready_rises[ready_rises > en_time]
+    if ready_rises.size == 0:
+        return WAKE_FAIL
+    return (ready_rises[0] - en_time) * 1e9
 
 
 def format_decisions(decisions):
     return "".join("x" if decision is None else str(decision) for decision in decisions)
 
 
-def trip_point(time, clk, dout, vin, vdd, latency=2, start=0.0):
+def trip_point(time, clk, dout, vin, vdd, latency=2, start=0.0, at="rise"):
     """The input at which the decisions of a rising staircase change from 0 to 1, or None.
 
     The input of bit k is read a quarter period after its rise, inside its S1 window.
     """
-    rises, decisions = read_decisions(time, clk, dout, vdd, start)
+    rises, decisions = read_decisions(time, clk, dout, vdd, start, at)
     if len(rises) < latency + 2:
         return None
     period = np.median(np.diff(rises))

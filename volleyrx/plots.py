@@ -65,3 +65,45 @@ def gain(path, out):
     axis.grid(axis="y", alpha=0.3)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
+
+
+def wake(path, out, en_time):
+    """CLK, DOUT and READY of a wake record, from EN."""
+    table = wrdata.read_table(path, "time")
+    nanoseconds = table["time"] * 1e9
+    pyplot = _pyplot()
+    figure, axes = pyplot.subplots(3, 1, figsize=(6.4, 3.8), sharex=True)
+    for axis, name in zip(axes, ("v(clk)", "v(dout)", "v(ready)")):
+        axis.plot(nanoseconds, table[name], color="tab:blue", linewidth=0.8)
+        axis.axvline(en_time * 1e9, color="tab:red", linestyle=":")
+        axis.set_ylabel(name[2:-1].upper())
+        axis.set_yticks([0, 1.2])
+        axis.grid(alpha=0.3)
+    axes[0].text(en_time * 1e9, 0.6, " EN", color="tab:red", fontsize=8)
+    axes[-1].set_xlabel("time (ns)")
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def ber(path, out):
+    """Model error rate against input amplitude from a csv of amplitude_mv, bits, errors."""
+    with open(path, newline="") as handle:
+        rows = [(float(row["amplitude_mv"]), int(row["bits"]), int(row["errors"]))
+                for row in csv.DictReader(handle)]
+    if not rows:
+        raise ValueError(f"{path}: no points")
+    pyplot = _pyplot()
+    figure, axis = pyplot.subplots(figsize=(6.4, 3.6))
+    seen = [(amplitude, errors / bits) for amplitude, bits, errors in rows if errors]
+    bound = [(amplitude, 1.0 / bits) for amplitude, bits, errors in rows if not errors]
+    if seen:
+        axis.semilogy(*zip(*seen), "o-", color="tab:blue", label="errors counted")
+    if bound:
+        axis.semilogy(*zip(*bound), "v", color="tab:gray", label="no error (one over the bits)")
+    axis.axhline(1e-6, color="tab:red", linestyle=":")
+    axis.set_xlabel("input amplitude (mV peak differential)")
+    axis.set_ylabel("error rate")
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
