@@ -29,9 +29,10 @@ let cascode_v = 9
 let tail_v = 9
 let s2_cm_v = 9
 
-* fast mode, both cross tails conduct
+* fast mode, both cross tails conduct; steps of at most 0.25 ns, because the input MIM stalled
+* this transient with a timestep too small at the slow corner, 1.08 V, 85 C
 let tstop = tclk0 + 2*per
-tran 0.5n $&tstop
+tran 0.5n $&tstop 0 0.25n
 
 * s1 ends its window at the fall, s2 at the next rise
 let tend1 = tclk0 + per/2 - 0.05n

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. Each finding below
 is a failing case that they worked through by hand, its severity, the fix that the plan took, and
-the test or run that covers it now. A second reading of the plan added two more cases (12 and 13), and the review of the first cut
-at transistor level added five more (14 to 18). Changes that the transistor-level work made to
+the test or run that covers it now. A second reading of the plan added two more cases (12 and 13), the review of the first cut
+at transistor level added five more (14 to 18), and the review of the control logic and the
+model four more (19 to 22). Changes that the transistor-level work made to
 the plan follow the table, with the figures that support them.
 
 Findings
@@ -41,9 +42,11 @@ Findings
      - With FCLK = EN and not CLK, EN rising while CLK is low gives the flop a clock edge as the
        sampler leaves reset.
      - Wrong or unknown first decision.
-     - FCLK = not (EN and CLK), with no edge at EN's rise.
-     - Bench wake, with EN raised in the S1 precharge, in the S1 window and with the clock low.
-       The reset test of the control logic is not built yet.
+     - FCLK = not (EN and CLK), with no edge at EN's rise. The flop now sits in rx_ctrl behind
+       a clock gate that opens only while CLK is low after EN rises (case 19).
+     - Bench wake, with EN raised just after a clock rise and just ahead of one; the logic
+       bench (EN at six phases of CLK around the model) and the reset test in Icarus on the RTL
+       and on the synthesized netlist (bench logic).
    * - 4
      - With one switched tail, slow mode moves the cascode and cross pair to another density, so
        loop gain and droop depend on the mode.
@@ -97,11 +100,12 @@ Findings
        the first correct decision, and as early as 219 ns at 32 Mb/s, possibly over wrong
        decisions. The wake bench compares DOUT alone.
      - A user who waits for READY loses time at 4 Mb/s, or takes wrong decisions at 32 Mb/s.
-     - READY belongs to the control logic, which is not built yet. Its rule is kept for it:
-       READY after 24 periods at 32 Mb/s and with the second full S1 window's decision at
-       4 Mb/s, and the wake bench is to time the first decision under READY and fail any wrong
-       one after it.
-     - Not covered yet; listed in signoff/pending.
+     - rx_ctrl counts full windows after EN and raises READY at the clock fall after the 24th
+       full-window rise at 32 Mb/s, and with the decision of the second full window (the fall
+       after the third rise) at 4 Mb/s. The wake figure is EN to the rise of READY, and the
+       bench fails unless every decision under READY is right.
+     - Rows wake_fast and wake_slow at every corner (the whole macro with rx_ctrl as kit
+       cells); row logic_bench; fault ready_early, caught by logic_bench.
    * - 13
      - The offset bench named no mode. Slow mode has the larger budget (1.75 mV against
        1.25 mV), so a bench run at 32 Mb/s alone could pass a design that fails at 4 Mb/s.
@@ -173,6 +177,51 @@ Findings
        ``make noise`` prints those notes. Every post script runs the project's own
        .venv/bin/python.
      - Row noise; ``make noise`` and ``make noise MODE=slow``.
+   * - 19
+     - A counter clocked by SCLK or FCLK, which EN gates alone, sees a clock edge as EN rises
+       while CLK is high, together with the release of its own reset. If the edge counts,
+       READY comes with the first full window's decision at 4 Mb/s, when the bias may have had
+       as little as half a period.
+     - READY over a wrong decision at 4 Mb/s.
+     - A clock gate of three kit cells placed in the RTL: a latch, opened by CLK low and EN
+       high and reset by EN, enables an AND with CLK. The registers see only rises of full
+       windows, and when EN rises within the latch's setup time of a rise, READY can come one
+       window late, never early. The flow times the gate (hold of the latch against the fall
+       of CLK at the AND).
+     - Row logic_bench (EN 10 ps before and after each edge); rows flow_slack_slow and
+       flow_slack_fast, whose hold paths include the latch at the AND; bench wake with EN just
+       ahead of a clock rise.
+   * - 20
+     - The gate netlist of rx_ctrl (31 cells, 390 devices) more than doubles the devices of the
+       chain (255 before), and every step of a transient costs in proportion. Whole-chain benches
+       with the macro ran 2.4 times longer (wake at tt, 14 ms a time point against 5.9 ms).
+     - CI time.
+     - The benches that read analog nodes (gain, levels, offset, loop, window, stage and the
+       model's block runs) instantiate rx_front, the chain without its logic, with the
+       sampler's output Q loaded by a kit inverter in place of rx_ctrl's flop input. The offset
+       bench reads Q at the clock fall, where rx_ctrl captures it. The benches of the macro's
+       function and supply (chain_fast, chain_slow, wake, supply, sleep, pins) instantiate the
+       whole macro. The wake bench runs two EN phases a mode and 8 decisions under READY.
+     - Every row of the datasheet's results. Two offset samples at tt (``signoff sim offset
+       --samples 2``) read Q at the fall to the same values as DOUT gave in the CI run of
+       commit 2a5cef4 (-0.375 and 1.875 mV at 32 Mb/s, -2.625 and -1.125 mV at 4 Mb/s).
+   * - 21
+     - MODE was static while EN is high by rule only; a change while enabled switched the
+       capacitance and current in the middle of a window and left READY's count for the old
+       mode.
+     - Two periods of wrong decisions with READY high.
+     - rx_ctrl takes MODE in a latch that is open while EN is low, and the chain runs on the
+       latched mode. A change while EN is high takes effect at the next enable.
+     - Row logic_bench (MODE toggled three times while EN is high, and while it is low).
+   * - 22
+     - The planted circuit fault must move a figure of the model. A fault inside the drawn
+       integrator would need its layout changed as well, because the extracted stage is what
+       the chain simulates.
+     - None; a choice of fault.
+     - The fault crosses the two mode inverters of rx_clkgen, a schematic block, so that FAST
+       follows the inverse of MODE and SLOW follows MODE.
+     - Fault mode_swapped, caught by gain_fast; the model bench's fit of S1 at 32 Mb/s under
+       the patch (datasheet, section Model).
 
 Changes to the plan
 -------------------

@@ -214,3 +214,26 @@ the wake bench stopped the same way at the slow corner, which no longer counts a
 offset bench's 4 Mb/s transient now takes 1 ns steps, and the wake bench limits its steps to
 0.25 ns at 32 Mb/s and 0.5 ns at 4 Mb/s; both failing runs then go through. A larger pad
 capacitance (1 pF) and a second-order gear method did not help.
+
+Model short of the transistors at the slow corner
+-------------------------------------------------
+The first fits took the bias start-up time constant TBIAS as the time to 63 % of the final
+input-tail current. At the slow corner S1's input tail is at 50 % of its current 257 ns after
+EN and at 99 % only after about 500 ns, so the model's stages had full current too early in some
+windows and too little in others, and the model's gain came out 3.1 dB short of the gain bench at
+the slow corner. TBIAS is now fitted so that the model reaches 99 % where the transistors do,
+and the model is within 0.1 dB at every corner.
+
+Power grid of the control logic
+-------------------------------
+At a core utilization of 30 % the stock flow stopped in the power grid step (PDN-0185), because
+a core 44 um wide has no room for the platform's TopMetal1 straps. The flow now runs at 15 %
+(a die of 98 um by 98 um for 51 cells).
+
+Chain benches slowed by the gate netlist
+----------------------------------------
+With rx_ctrl as kit cells in every chain bench, the wake bench at the slow corner took 14 min
+25 s for its six runs, 2.4 times the cost a time point of the chain with the kit flop alone,
+and the offset bench, at 90 samples of about 130 s, would have grown in the same ratio. The
+benches that read analog nodes now run the chain without its logic (design review case 20), and
+the wake bench runs two EN phases a mode.
