@@ -10,6 +10,11 @@ volley_rx wake-up
 .include $ROOT/spice/volley_rx.spice
 .include $ROOT/build/stim/wake.inc
 
+* abstol and vntol a decade below the defaults, because the bias leaves its zero-current state
+* on picoampere currents; at the defaults a start-up fault run at the slow corner stalled at the
+* input MIM with a timestep too small
+.option abstol=1e-13 vntol=1e-7
+
 .param per=31.25n mode=1 phase=0.5n
 .param ten={2*per + phase}
 .csparam per={per}

@@ -237,3 +237,15 @@ With rx_ctrl as kit cells in every chain bench, the wake bench at the slow corne
 and the offset bench, at 90 samples of about 130 s, would have grown in the same ratio. The
 benches that read analog nodes now run the chain without its logic (design review case 20), and
 the wake bench runs two EN phases a mode.
+
+Timestep too small in the start-up fault run of the wake bench
+---------------------------------------------------------------
+With rx_ctrl in the macro, the first 32 Mb/s record of the wake bench under the start-up fault
+stopped at 220.6 ns with a timestep too small at rxp at the slow corner (CI run of commit
+fd4faa6), which voids the run. A run of that record alone went through with 0.1 ns maximum
+steps (15607 time points), with trtol = 1 (17492) and with abstol = 1e-13 and vntol = 1e-7
+(10357). The wake deck now sets the last two, a decade below ngspice's defaults, because the
+bias leaves its zero-current state on picoampere currents. The three runs gave the same READY
+time, but without the start-up the first right decision came at bit 5 with the tighter
+tolerances and at bit 22 with the other two, so how long the bias takes to leave zero current
+without its start-up depends on the solver's tolerances as much as on leakage.

@@ -130,13 +130,16 @@ def run_logic(arguments, argv):
 
 
 def run_plot(arguments, argv):
+    if len(arguments.file) > 1 and arguments.kind != "gain":
+        raise ValueError(f"a {arguments.kind} plot takes one file")
     if arguments.kind == "wake":
         if arguments.en is None:
             raise ValueError("a wake plot needs --en")
-        plots.wake(arguments.file, arguments.out, arguments.en)
+        plots.wake(arguments.file[0], arguments.out, arguments.en)
+    elif arguments.kind == "gain":
+        plots.gain(arguments.file, arguments.out)
     else:
-        {"waves": plots.waves, "gain": plots.gain, "ber": plots.ber}[arguments.kind](
-            arguments.file, arguments.out)
+        {"waves": plots.waves, "ber": plots.ber}[arguments.kind](arguments.file[0], arguments.out)
 
 
 OFFSET_FAIL = 99.0
@@ -251,7 +254,7 @@ def parser():
     command = commands.add_parser("plot", help="a datasheet plot")
     command.add_argument("kind", choices=["waves", "gain", "wake", "ber"])
     command.add_argument("--en", type=float)
-    command.add_argument("file")
+    command.add_argument("file", nargs="+")
     command.add_argument("--out", required=True)
     command.set_defaults(run=run_plot)
 

@@ -41,15 +41,17 @@ def waves(path, out, periods=3):
     figure.savefig(out, dpi=90)
 
 
-def gain(path, out):
-    """Two-stage gain of every corner and crossing from a sign-off run's spec/values.csv."""
+def gain(paths, out):
+    """Two-stage gain of every corner and crossing from the spec/values.csv of sign-off runs."""
     rows = {"gain_fast": [], "gain_slow": []}
-    with open(path, newline="") as handle:
-        for row in csv.DictReader(handle):
-            if row["row"] in rows:
-                rows[row["row"]].append((row["where"], float(row["value"])))
+    for path in paths:
+        with open(path, newline="") as handle:
+            for row in csv.DictReader(handle):
+                where = row["where"].replace(".0 ", " ").replace("temp=85.0", "temp=85")
+                if row["row"] in rows and where not in dict(rows[row["row"]]):
+                    rows[row["row"]].append((where, float(row["value"])))
     if not all(rows.values()):
-        raise ValueError(f"{path}: no gain rows")
+        raise ValueError(f"{', '.join(paths)}: no gain rows")
     pyplot = _pyplot()
     figure, axis = pyplot.subplots(figsize=(6.4, 3.6))
     labels = [where for where, _ in rows["gain_fast"]]
