@@ -11,21 +11,56 @@ through a cascoded NMOS input pair for one integration window. A cross-coupled N
 cascode sources adds positive feedback, which raises the stage's effective transconductance
 without more current. The first stage (S1) integrates bit k while the clock is high, the second
 stage (S2) integrates S1's held output while the clock is low, and a StrongARM sampler with an
-SR latch resolves S2's output at the next clock rise. The kit flop sg13g2_dfrbp_1 captures the
-decision at the following clock fall.
+SR latch resolves S2's output at the next clock rise. The control logic rx_ctrl registers the
+decision into DOUT at the following clock fall, raises READY once the decisions are valid, and
+holds the mode while the macro runs.
 
 ::
 
-   RXP --||--+--> S1 --||--+--> S2 --> StrongARM + SR --> dfrbp_1 --> DOUT
-   RXN --||--+    |   CC2  |    |      (SCLK)               (FCLK)
-        CC1  RS   |  reset to VCM2
-   rx_input_bias  |        rx_couple
-   VCM1 VCM2 VCAS taps, always on
-   CLK EN MODE --> rx_clkgen --> PRE1_N INT1 PRE2_N INT2 SCLK FCLK FAST SLOW
-   EN ----------> rx_bias -----> VBN
+   RXP --||--+--> S1 --||--+--> S2 --> StrongARM + SR --> rx_ctrl --> DOUT, READY
+   RXN --||--+    |   CC2  |    |      (SCLK)            (CLK, EN, MODE)
+        CC1  RS   |  reset to VCM2                           |
+   rx_input_bias  |        rx_couple                         | MODE_Q
+   VCM1 VCM2 VCAS taps, always on                            v
+   CLK EN MODE_Q --> rx_clkgen --> PRE1_N INT1 PRE2_N INT2 SCLK FAST SLOW
+   EN -------------> rx_bias -----> VBN
+
+Integration
+-----------
+
+The macro is the subcircuit ``volley_rx`` in ``spice/volley_rx.spice``, with the ports
+
+   ``VDD VSS RXP RXN CLK EN MODE DOUT READY``
+
+in that order. ``xschem/volley_rx.sym`` is its symbol for a chip schematic, with the pins in the
+same order. The file also holds ``rx_front``, the chain without its control logic, which some
+benches use. ``make netlists`` writes the netlists that a simulation of the macro must include
+next to the kit's models:
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - spice/volley_rx.spice
+     - volley_rx and rx_front
+   * - build/xschem/rx_input_bias.spice, rx_couple.spice, rx_sampler.spice, rx_clkgen.spice, rx_bias.spice
+     - the schematic blocks, netlisted by xschem
+   * - build/xschem/rx_integrator.spice, or the extracted netlist of ``signoff extract``
+     - the integrator, schematic or drawn
+   * - build/ctrl/rx_ctrl.spice
+     - the control logic's gate netlist from the stock flow's synthesis, as instances of the
+       kit's standard cells
+   * - $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+     - the kit's standard cells at transistor level
 
 Pins
 ----
+
+The capacitances are from bench pins at tt (``signoff sim signoff/volley_rx.toml pins --corner tt``
+on commit fd4faa6; the bench has no row, so CI does not run it). RXP and RXN are measured
+at 16 MHz at the operating point with EN high, EN and MODE the same way, and CLK as the charge
+that its source delivers over one rise with the macro enabled, over VDD.
 
 .. list-table::
    :header-rows: 1
@@ -33,24 +68,108 @@ Pins
    * - Pin
      - Direction
      - Function
+     - Capacitance
    * - VDD, VSS
      - supply
      - 1.2 V nominal, 1.08 V to 1.32 V
+     -
    * - RXP, RXN
      - input
-     - differential input, AC-coupled on chip
+     - differential input, AC-coupled on chip through 5 pF
+     - 459 fF and 458 fF
    * - CLK
      - input
-     - bit clock, 32 MHz or 4 MHz, 50 % duty
+     - bit clock, 32 MHz or 4 MHz
+     - 8.8 fF
    * - EN
      - input
      - high enables; low powers down all but the input bias divider
+     - 66 fF
    * - MODE
      - input
-     - high selects 32 Mb/s, low 4 Mb/s; static while EN is high
+     - high selects 32 Mb/s, low 4 Mb/s; taken while EN is low
+     - 1.9 fF
    * - DOUT
      - output
      - decision, 0 while EN is low
+     - kit flop output
+   * - READY
+     - output
+     - high once the decisions on DOUT are valid, 0 while EN is low
+     - kit flop output
+
+Operation
+---------
+
+Clock
+   CLK must be a square wave at the bit rate of the selected mode, 32 MHz or 4 MHz. Every bench
+   drives it with 0.2 ns edges and a 50 % duty cycle, and no other edge rate or duty cycle has
+   been simulated. The S1 window is the high phase less the CLKD delay (about 1.5 ns) and the S2
+   window is the low phase, so a duty cycle away from 50 % shortens one of them and costs its
+   stage gain in proportion.
+
+Latency
+   Bit k is integrated by S1 in the high phase of clock period k, by S2 in the following low
+   phase, decided at the next clock rise and registered on DOUT at the clock fall after that, 1.5
+   periods after the start of its S1 window. DOUT changes a flop delay after that fall and holds
+   for one period, so it can be taken at the next clock rise, which is where the benches read
+   it. Input transitions belong in the quarter period before a clock rise, while S1 holds.
+
+Enable and READY
+   EN may rise at any phase of CLK. rx_ctrl counts the full windows after EN, each starting at a
+   clock rise that follows EN, through a clock gate that opens only while CLK is low. READY rises
+   at the clock fall after the 24th full-window rise at 32 Mb/s, 23.5 to 24.5 periods after EN
+   (736 ns to 766 ns at the slow corner), and at 4 Mb/s with the decision of the second full
+   window, the fall after the third full-window rise, 2.5 to 3.5 periods after EN (627 ns to
+   875 ns). From that fall on every decision on DOUT is valid. If EN rises within the gate
+   latch's setup time of a clock rise, READY can come one period later, never earlier. READY and
+   DOUT fall as soon as EN falls, and stay at 0 while EN is low.
+
+Mode
+   MODE is taken by a latch in rx_ctrl while EN is low and held while EN is high. A change while
+   the macro is enabled has no effect until EN has fallen and risen again, so a mode change is
+   made by lowering EN, changing MODE, and raising EN, after which READY follows the rule of the
+   new mode. MODE must be settled when EN rises.
+
+Power-up
+   The bias divider of rx_input_bias and its decoupling are always on, and the input coupling
+   settles through RS (4.8 Mohm) onto CC1 (5 pF) with a time constant of 24 us. After VDD is
+   applied, EN should stay low for at least 120 us (five time constants) before decisions are
+   used, so that the coupling node is within 1 % of VCM1. Every later wake-up starts from the
+   settled divider, and the bias reference starts from zero current within the READY time (row
+   startup: 114 ns to 95 % at the slow corner, CI run of commit adc35c1).
+
+Input
+   The pads see CC1 (5 pF, cap_cmim) in series with S1's gates and RS to VCM1, about 459 fF a pin at
+   16 MHz, so any DC level within the supply may be applied and only the difference is
+   received. The lower -3 dB corner is at most 7.53 kHz from a 50 ohm source (row hpf_corner). The
+   chain is benched at 6 mV to 10 mV peak differential, and the offset staircase runs to 9 mV;
+   larger inputs have not been simulated. Long runs of equal bits shift the input through the
+   coupling's high-pass (see Model).
+
+Outputs
+   DOUT and READY are the outputs of kit flops (sg13g2_dfrbpq_1) inside rx_ctrl. In every bench
+   each drives a kit inverter (sg13g2_inv_1) over 20 fF of wire, and the flow's timing assumes
+   10 fF. A heavier load must be buffered.
+
+Supply current
+   The figures are means from transients of the whole macro (CI run of commit adc35c1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Current
+     - Condition
+   * - EN low, CLK running at 32 MHz
+     - 0.812 uA
+     - fast corner, 1.32 V, 85 C (row sleep, at most 1 uA)
+   * - enabled, 32 Mb/s
+     - 47.0 uA
+     - tt, alternating 10 mV bits (row supply_fast, at most 300 uA)
+   * - enabled, 4 Mb/s
+     - 11.8 uA
+     - tt, alternating 10 mV bits (row supply_slow, at most 60 uA)
 
 Blocks
 ------
@@ -91,19 +210,23 @@ Blocks
      - xschem/rx_bias.sch
      - Weak-inversion beta multiplier (K = 8, 76 kohm rppd) with an EN-gated start-up latch and
        power-down clamps; 2.0 uA into a VBN diode of four 2 um by 2 um units at tt, PTAT.
-   * - volley_rx
+   * - rx_ctrl
+     - rtl/rx_ctrl.sv
+     - Control logic (section Control logic), simulated as its gate netlist from the stock
+       flow's synthesis over the kit's cells (31 cells, 390 devices).
+   * - rx_front, volley_rx
      - spice/volley_rx.spice
-     - Top level, with the kit flop at transistor level.
+     - The chain from the pads to the sampler's output, and the macro, which adds rx_ctrl.
 
 Timing
 ------
 
-The phases are PRE1_N = EN and not (CLK and not CLKD), INT1 = EN and CLK and CLKD,
-PRE2_N = EN and not (CLK and CLKD), INT2 = EN and not CLK, SCLK = EN and CLK and
-FCLK = not (EN and CLK). INT1_N and INT2_N are the inverses of INT1 and INT2 and lead them by a
-gate delay, so each stage's output switch opens before its VDD switch closes. While EN is low,
-INT1, INT2, INT1_N and INT2_N are all high, so both steering switches are open. FAST follows MODE
-and SLOW is its complement.
+The phases are PRE1_N = EN and not (CLK and not CLKD), INT1 = EN and CLK and CLKD, PRE2_N = EN and
+not (CLK and CLKD), INT2 = EN and not CLK and SCLK = EN and CLK. FCLK, the inverse of SCLK, is the
+input of SCLK's driver and drives nothing outside rx_clkgen. INT1_N and INT2_N are the inverses of
+INT1 and INT2 and lead them by a gate delay, so each stage's output switch opens before its VDD
+switch closes. While EN is low, INT1, INT2, INT1_N and INT2_N are all high, so both steering
+switches are open. FAST follows MODE_Q, the mode that rx_ctrl holds, and SLOW is its complement.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +234,7 @@ and SLOW is its complement.
    * - Interval
      - S1
      - S2
-     - Sampler and flop
+     - Sampler and rx_ctrl
    * - CLK rise to CLKD rise
      - precharges; S2 inputs reset to VCM2
      - holds
@@ -123,25 +246,323 @@ and SLOW is its complement.
    * - CLK fall to CLK rise
      - holds
      - integrates
-     - sampler resets; flop captures at the fall
-
-Bit k appears on DOUT at the second clock fall after its S1 window, 1.5 periods after the window
-starts. The benches read it at the clock rise after that. Input transitions are placed a
-quarter period before a clock rise, in S1's hold.
+     - sampler resets; rx_ctrl registers the decision at the fall
 
 With EN low the bias is clamped to zero current, VBN is at VSS, every precharge device is on, the
-sampler is in reset, FCLK is high and DOUT is held at 0. The divider chain stays on, so the taps
-and the input coupling are settled when EN rises.
+sampler is in reset, rx_ctrl's gated clock is still and DOUT and READY are held at 0. The divider
+chain stays on, so the taps and the input coupling are settled when EN rises.
+
+
+Control logic
+-------------
+
+rx_ctrl (``rtl/rx_ctrl.sv``) is synthesisable SystemVerilog. A latch, opened while CLK is low
+and EN is high and reset by EN, enables an AND with CLK, so the registers see only the rises of
+full windows and nothing toggles while EN is low. These three kit cells are placed in the RTL by
+hand, because a glitch on the gated clock would miscount. A 5-bit counter counts the gated rises
+and saturates. At the gated fall a flop registers the sampler's decision into DOUT and a second
+flop raises READY once the count reaches 24 (MODE_Q high) or 3 (MODE_Q low). EN low resets all of
+them asynchronously. A latch transparent while EN is low takes MODE into MODE_Q, which drives
+rx_clkgen.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - Kind
+     - Function
+   * - armed
+     - latch (sg13g2_dlhrq_1), reset by EN
+     - set in the first low phase of CLK after EN rises; opens the clock gate
+   * - windows[4:0]
+     - flops on the gated rise, reset by EN
+     - full windows since EN, saturating at 31
+   * - dout
+     - flop on the gated fall, reset by EN
+     - the sampler's decision Q
+   * - ready
+     - flop on the gated fall, reset by EN
+     - windows at least 24 (32 Mb/s) or 3 (4 Mb/s)
+   * - mode_q
+     - latch, open while EN is low
+     - the mode in use
+
+``bash flow/run.sh DIR`` takes rx_ctrl through OpenROAD-flow-scripts as installed, platform
+ihp-sg13g2, with CORNERS = slow fast, a 5 % derate (``set_timing_derate -early 0.95 -late 1.05``),
+a fixed seed, routed and filled, and then times the routed database with its extracted parasitics
+once for each corner with only that corner's Liberty loaded. ``flow/constraint.sdc`` sets CLK at
+31.25 ns, the sampler's decision as arriving up to 5 ns after the clock rise, and DOUT and READY
+as taken at the clock rise after the fall that sets them. EN and MODE are false paths, because EN
+has no phase to CLK and MODE is static while EN is high. In the CI run of commit adc35c1 the
+routed block has 51 cells (758.4 um2 of cells on a die of 9658 um2), 0 routing, DRC and antenna
+violations, and a worst slack of 0.430 ns at the slow corner and 0.151 ns at the fast corner, both
+on hold paths of the counter (setup slack about 9.3 ns and 10.0 ns); the flow took 50 s on 2
+cores.
+
+The logic bench (``bench/logic.sv``, top logic_bench) runs rx_ctrl inside the model at 10 mV with
+a PRBS and counts every miss: READY at exactly the expected clock fall for EN raised at six phases
+of CLK (mid-high, mid-low, 10 ps before and after each edge) in both modes, every DOUT decision
+under READY against the bit sent, DOUT and READY low from the fall of EN, MODE changes while EN is
+low and while it is high, and no unknown output. The reset test (top reset_test) runs rx_ctrl
+alone from power-up, with every register unknown, applies EN low and counts the outputs that are
+unknown after reset, after four periods with EN low and after EN rises; it runs on the RTL and on
+the synthesized gate netlist over the kit's Verilog models. In the CI run of commit adc35c1 the
+bench made 923 checks over 15 EN sessions and 120 decisions with 0 failures, and the reset test
+found 0 unknown outputs in 11 checks on each netlist. The planted fault ready_early (READY after
+23 windows at 32 Mb/s) is caught by logic_bench.
+
+Model
+-----
+
+rx_model (``model/rx_model.sv``) is a real-number SystemVerilog model with the macro's pins
+(RXP and RXN as reals) that instantiates rx_ctrl itself. It is event-driven on the clock edges.
+In a window of length T on a differential input v a stage gives
+
+   differential output = VSAT tanh((Gm/C) (T - tau) v / VSAT),
+   common mode at the end of the window = VDD - I T / C,
+
+with the effective transconductance Gm, the capacitance C of one output, the current I of one
+side and the lag tau of the differential ramp behind the window start (the cascode-source pole).
+S1 integrates the input less the high-pass of the input coupling (corner FHP, mid-band ratio
+KIN), plus the input-referred offset VOS_IN and a Gaussian noise sample of VN_IN rms for each
+window from a fixed seed. S2 integrates S1's held output times the coupling ratio KC. The
+sampler decides on the sign of S2's output plus its offset VOS_SA. After EN the stage currents
+and transconductances follow the bias start-up with the time constant TBIAS.
+
+The model bench (command bench model, ``volleyrx/model.py``) fits these parameters at each corner
+from block runs of the chain's own netlist (the extracted integrator as S1 and S2): a run of
+rx_front with alternate bits of +0.5 mV and -0.5 mV in both modes gives each stage's window,
+droop and differential ramp, and the stage's operating point at mid-window gives I and the
+operating-point form of Gm, gm1 gc/(gc + gds1 + gds3 - gm3) with gc = gm5 + gmb5 + gds5. C is
+I T over the droop, Gm the ramp's slope times C, and tau its intercept. bench/hpf gives FHP,
+bench/noise the noise estimate for VN_IN (an estimate from .noise, weighted by the 14.1 ns
+window), and VOS_SA is taken as zero. The bench then runs bench/gain on the transistors and the
+model's gain testbench with the fitted parameters in both modes, and the model's error-rate
+testbench over 3 million bits of PRBS31 at 6 mV peak differential and 32 Mb/s with VOS_IN =
+2.5 mV.
+
+The fitted parameters and the agreement at each corner (CI run of commit adc35c1, extracted
+integrator):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - tt
+     - slow
+     - fast
+   * - GM1_FAST
+     - uS
+     - 122
+     - 87.4
+     - 158
+   * - C1_FAST
+     - fF
+     - 230
+     - 245
+     - 216
+   * - I1_FAST
+     - uA
+     - 4.05
+     - 2.5
+     - 6.2
+   * - TAU1_FAST
+     - ns
+     - 2.57
+     - 1.36
+     - 4.29
+   * - GM2_FAST
+     - uS
+     - 145
+     - 103
+     - 192
+   * - C2_FAST
+     - fF
+     - 188
+     - 203
+     - 173
+   * - I2_FAST
+     - uA
+     - 4.12
+     - 2.63
+     - 6.02
+   * - TAU2_FAST
+     - ns
+     - 1
+     - 1.09
+     - 1.18
+   * - GM1_SLOW
+     - uS
+     - 39
+     - 27.6
+     - 54.6
+   * - C1_SLOW
+     - fF
+     - 473
+     - 513
+     - 436
+   * - I1_SLOW
+     - uA
+     - 1.03
+     - 0.642
+     - 1.63
+   * - TAU1_SLOW
+     - ns
+     - 14.9
+     - 8.75
+     - 24.7
+   * - GM2_SLOW
+     - uS
+     - 42.6
+     - 29.8
+     - 61.6
+   * - C2_SLOW
+     - fF
+     - 431
+     - 471
+     - 394
+   * - I2_SLOW
+     - uA
+     - 1.05
+     - 0.673
+     - 1.59
+   * - TAU2_SLOW
+     - ns
+     - 1.87
+     - 1.89
+     - 2.31
+   * - VSAT1
+     - V
+     - 0.484
+     - 0.258
+     - 0.817
+   * - VSAT2
+     - V
+     - 0.608
+     - 0.358
+     - 1.01
+   * - KIN
+     - 
+     - 0.902
+     - 0.911
+     - 0.89
+   * - KC
+     - 
+     - 0.951
+     - 0.959
+     - 0.939
+   * - TD
+     - ns
+     - 1.92
+     - 2.98
+     - 1.39
+   * - FHP
+     - kHz
+     - 6.13
+     - 5.16
+     - 7.39
+   * - TBIAS
+     - ns
+     - 60.3
+     - 108
+     - 9.79
+   * - VN_IN
+     - uV rms
+     - 182
+     - 181
+     - 195
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - transistors, 32 Mb/s (dB)
+     - 35.1
+     - 28.2
+     - 39.71
+   * - model, 32 Mb/s (dB)
+     - 35.15
+     - 28.14
+     - 39.77
+   * - transistors, 4 Mb/s (dB)
+     - 39.4
+     - 32.32
+     - 46.03
+   * - model, 4 Mb/s (dB)
+     - 39.37
+     - 32.33
+     - 45.93
+   * - gain_error_db, worse mode (dB)
+     - 0.05181
+     - 0.06437
+     - 0.09459
+   * - S1 Gm against the operating-point form, 32 Mb/s (%)
+     - -21.44
+     - -18.32
+     - -24.7
+   * - S2 Gm against the operating-point form, 32 Mb/s (%)
+     - -5.528
+     - -5.768
+     - -7.172
+   * - S1 Gm against the operating-point form, 4 Mb/s (%)
+     - -7.424
+     - -6.175
+     - -8.959
+   * - S2 Gm against the operating-point form, 4 Mb/s (%)
+     - 0.5934
+     - -0.08628
+     - 2.608
+   * - error-rate run, bits
+     - 3000000
+     - 3000000
+     - 3000000
+   * - ber at 6 mV, VOS_IN 2.5 mV
+     - 0
+     - 0
+     - 3.333e-07
+
+
+S2's fitted Gm is within 8 % of the operating-point form. S1's is about 20 % lower at
+32 Mb/s, because S1's differential load includes S2's input pair through CC2 (about 290 fF
+against 230 fF in common mode). The model takes Gm/C from the ramp itself, so its gain is not
+affected.
+
+Over 3 million bits the model made no error at tt and at the slow corner and one error at the fast
+corner (ber 3.3e-07, the stretch row's limit is 1e-6). That error falls where the PRBS31 has a
+running mean of -0.42 over the coupling's 689-bit time constant, which shifts the input by about
+2.2 mV on top of the 2.5 mV offset; it is the input high-pass at work, not noise alone. The same
+baseline wander sets the slow fall of the error rate between 3.5 mV and 5 mV in the plot below,
+where the Gaussian noise alone (about 0.18 mV rms) would give no error: a line code with a bounded
+running disparity would remove it.
+
+.. image:: model_ber.png
+
+Error rate of the model against input amplitude at 32 Mb/s with the fitted parameters of tt,
+VOS_IN = 2.5 mV and VN_IN of the tt noise estimate, 1 million bits a point (``make model``, here
+from the tt parameters of the CI run of commit adc35c1). A point with no error is drawn at one
+over its bit count.
+
+With the mode inverters of rx_clkgen crossed (fault mode_swapped, so FAST follows the inverse of
+MODE), the model bench's fit of S1 at 32 Mb/s (``signoff sim signoff/volley_rx.toml model --corner
+tt`` on a copy of commit fd4faa6 with tests/faults/mode_swapped.patch applied, its stage record
+refitted by volleyrx.model.fit_mode) moves from 4.05 uA, 230 fF and 122 uS to 1.03 uA, 489 fF and
+20.7 uS at tt, the slow-mode current and capacitance, and the slow-mode fit stops the bench,
+because its ramp comes out with the wrong sign. The fault itself is caught by gain_fast.
 
 Results
 -------
 
-Worst value over every corner, crossing and mismatch sample that each row asks for, from
-``signoff run signoff/volley_rx.toml`` in the CI run of a clean clone (commit 2a5cef4, ``bash .ci/run`` in a fresh clone). S1 and S2 are
-the drawn integrator, extracted by Magic with its wiring capacitance (capacitance only); the
-other blocks are schematic netlists with estimated wire loads. signoff words every status "on
-the schematic" in this configuration, because part of the chain is schematic. No figure comes
-from the model, which is not built yet.
+Worst value over every corner, crossing and mismatch sample that each row asks for, from ``signoff
+run signoff/volley_rx.toml`` in the CI run of commit adc35c1 (``bash .ci/run`` in a fresh clone).
+S1 and S2 are the drawn integrator, extracted by Magic with its wiring capacitance (capacitance
+only), rx_ctrl is its gate netlist over the kit's transistor-level cells, and the other blocks are
+schematic netlists with estimated wire loads. signoff words every status "on the schematic" in
+this configuration, because part of the chain is schematic. The rows model_gain and ber come from
+the model, fitted at each corner; the logic and flow rows from Icarus and OpenROAD.
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +574,7 @@ from the model, which is not built yet.
      - Status
    * - two-stage gain at the end of integration, 32 Mb/s
      - at least 24 dB
-     - 28.202 dB
+     - 28.2 dB
      - slow temp=-20 vdd=1.08
      - met on the schematic
    * - two-stage gain at the end of integration, 4 Mb/s
@@ -163,12 +584,12 @@ from the model, which is not built yet.
      - met on the schematic
    * - second-stage output common mode at the end of integration, 32 Mb/s
      - at least 0.45 V
-     - 0.73621 V
+     - 0.73638 V
      - fast temp=85 vdd=1.08
      - met on the schematic
    * - second-stage output common mode at the end of integration, 4 Mb/s
      - at least 0.45 V
-     - 0.69403 V
+     - 0.69415 V
      - fast temp=85 vdd=1.08
      - met on the schematic
    * - input-referred offset, untrimmed, fixed-seed mismatch samples
@@ -183,27 +604,27 @@ from the model, which is not built yet.
      - met on the schematic
    * - enable to first correct decision at 32 Mb/s, bias starting from zero current
      - at most 1000 ns
-     - 179.69 ns
+     - 765.79 ns
      - slow
      - met on the schematic
    * - enable to first correct decision at 4 Mb/s, bias starting from zero current
      - at most 1000 ns
-     - 624.5 ns
-     - tt
+     - 875.17 ns
+     - slow
      - met on the schematic
    * - supply current at 32 Mb/s
      - at most 300 uA
-     - 39.589 uA
+     - 47.017 uA
      - tt
      - met on the schematic
    * - supply current at 4 Mb/s
      - at most 60 uA
-     - 10.853 uA
+     - 11.781 uA
      - tt
      - met on the schematic
    * - powered-down supply current with the bias divider on
      - at most 1 uA
-     - 0.57175 uA
+     - 0.81181 uA
      - fast temp=85 vdd=1.32
      - met on the schematic
    * - whole chain, 127-bit PRBS7 at 10 mV peak differential, 32 Mb/s, errors including missing decisions
@@ -223,7 +644,7 @@ from the model, which is not built yet.
      - met on the schematic
    * - stability of the cross-coupled loop, gm34/gm56 at mid-window, worst stage and mode
      - at most 0.9
-     - 0.76314
+     - 0.76316
      - fast temp=85 vdd=1.32
      - met on the schematic
    * - beta-multiplier start-up from zero current, after EN and after a supply ramp
@@ -233,42 +654,42 @@ from the model, which is not built yet.
      - met on the schematic
    * - two-stage gain of the model against the transistors at the same corner, worst mode
      - at most 1.5 dB
-     - 
-     - 
-     - not measured
+     - 0.094589 dB
+     - fast
+     - met on the schematic
    * - model error rate at 6 mV peak differential, 32 Mb/s, 2.5 mV fixed offset and the estimated noise, at least 3 million bits
      - at most 1e-06
-     - 
-     - 
-     - not measured (stretch)
+     - 3.3333e-07
+     - fast
+     - met on the schematic (stretch)
    * - self-checking bench of the control logic around the model
      - at most 0
-     - 
-     - 
-     - not measured
+     - 0
+     - tt
+     - met
    * - reset test in Icarus, outputs after reset that are unknown
      - at most 0
-     - 
-     - 
-     - not measured
+     - 0
+     - tt
+     - met
    * - routing and DRC violations of the control logic after the stock OpenROAD flow
      - at most 0
-     - 
-     - 
-     - not measured
+     - 0
+     - tt
+     - met
    * - worst setup and hold slack at the slow corner with a 5 % derate
      - at least 0 ns
-     - 
-     - 
-     - not measured
+     - 0.4304 ns
+     - tt
+     - met
    * - worst setup and hold slack at the fast corner with a 5 % derate
      - at least 0 ns
-     - 
-     - 
-     - not measured
+     - 0.1508 ns
+     - tt
+     - met
    * - cascode drain-source voltage at the end of the window, worst stage and mode
      - at least 0.25 V
-     - 0.26222 V
+     - 0.26224 V
      - fast temp=85 vdd=1.08
      - met on the schematic
    * - cross-pair tail voltage at the end of the window, worst stage and mode
@@ -283,9 +704,11 @@ from the model, which is not built yet.
      - met on the schematic
 
 The offset row is the sigma over 30 samples of the larger of the two modes' offsets in each
-sample. Each mode alone gives 1.94, 1.94 and 2.01 mV at 32 Mb/s and 2.06, 1.99 and 2.07 mV at 4 Mb/s at tt, slow and fast. The extracted integrator adds a systematic offset of
-about 0.2 mV at the input at 32 Mb/s from its wiring: at tt the gain bench reads S2's
-differential output as +37.9 mV and -19.0 mV for bits of +0.5 mV and -0.5 mV.
+sample. Each mode alone gives 1.94, 1.94 and 2.01 mV at 32 Mb/s and 2.06, 1.99 and 2.07 mV at
+4 Mb/s at tt, slow and fast (sample sigma from the post logs of the same run). The
+extracted integrator adds a systematic offset of about 0.2 mV at the input at 32 Mb/s from its
+wiring: at tt the gain bench reads S2's differential output as +37.9 mV and -19.0 mV for bits
+of +0.5 mV and -0.5 mV (the model bench's transistor gain run at tt in the same CI run).
 
 Crossings
 ---------
@@ -293,7 +716,10 @@ Crossings
 ``make crossings`` ran each block's shortest bench at 1.08 V and both temperature ends, with ss
 transistors against wcs and bcs passives (slow, ss_bcs) and ff transistors against bcs and wcs
 passives (fast, ff_wcs), on the extracted integrator (``make crossings JOBS=8`` on the design of
-commit 976acd4, 6 min 50 s on 8 cores). Every row was met. The thinnest are the cross tail at
+commit 976acd4, 6 min 50 s on 8 cores, before the control logic was added). Every row was
+met. The crossings have not been rerun since: their gain, levels, loop and window benches now run
+on rx_front, whose netlist is the same chain, and their chain_fast ran with the kit flop where
+rx_ctrl now is. The thinnest are the cross tail at
 ss_bcs, -20 C (0.102 V against 0.1 V), the cascode headroom at the fast corner, 85 C (0.262 V
 against 0.25 V) and the 4 Mb/s gain at the slow corner, 85 C (32.08 dB against 30 dB).
 
@@ -437,7 +863,7 @@ cascode sources PP and PN, 13.2 fF on each output and 203 fF on all nets togethe
    * - LVS, Magic and netgen
      - match, 31 devices and 13 ports
    * - stage_fast, one-stage gain at 32 Mb/s, at least 10 dB
-     - 11.50 dB at the slow corner, 1.08 V, -20 C, the least of 12 values up to 18.37 dB (CI run of commit 2a5cef4)
+     - 11.50 dB at the slow corner, 1.08 V, -20 C, the least of 12 values up to 18.37 dB (CI run of commit adc35c1)
    * - planted fault cross_drain_on_pn (M4F's drain on PN)
      - caught by LVS
 
@@ -450,18 +876,35 @@ because it carries no coupling load and integrates 1.5 ns longer, and the coupli
 The drawn integrator, from ``klayout -zz -r layout/plot.py -rd gds=build/layout/rx_integrator.gds
 -rd png=doc/rx_integrator_layout.png``.
 
-.. image:: gain_corners.png
-
-Two-stage gain at every corner and crossing of the gain rows, from spec/values.csv of the CI run
-(commit 2a5cef4, ``bash .ci/run`` in a fresh clone), drawn by ``python3 -m volleyrx plot gain``. The dotted lines are the limits at 32 Mb/s
-(24 dB) and at 4 Mb/s (30 dB).
+Plots
+-----
 
 .. image:: waves_fast.png
 
 S1 and S2 outputs over the last three periods of the gain bench at tt, 1.2 V, 27 C, 32 Mb/s, with
-alternate bits of +0.5 mV and -0.5 mV, on the extracted integrator. The run is ``signoff sim
-signoff/volley_rx.toml gain --corner tt --at vdd=1.2 --at temp=27`` on commit 2a5cef4, which gave
-35.10 dB at 32 Mb/s and 39.40 dB at 4 Mb/s, and the plot is made by ``python3 -m volleyrx plot waves`` from its waves_fast.txt.
+alternate bits of +0.5 mV and -0.5 mV, on the extracted integrator: the model bench's transistor
+gain run at tt in the CI run of commit adc35c1 (35.10 dB at 32 Mb/s), drawn by ``python3 -m
+volleyrx plot waves`` from its waves_fast.txt.
+
+.. image:: waves_fast_slow.png
+
+The same at the slow corner, 1.08 V, -20 C, where the gain is least (28.20 dB), from the model
+bench's run at the slow corner in the same CI run.
+
+.. image:: gain_corners.png
+
+Two-stage gain at every corner and crossing of the gain rows, from spec/values.csv of the CI run
+of commit adc35c1 and, for ss_bcs and ff_wcs, of ``make crossings`` on commit 976acd4, drawn by
+``python3
+-m volleyrx plot gain``. The dotted lines are the limits at 32 Mb/s (24 dB) and at 4 Mb/s
+(30 dB).
+
+.. image:: wake_fast.png
+
+Wake-up at 32 Mb/s at the slow corner, EN (dotted) 0.5 ns after a clock rise with the bias at zero
+current: the wake bench's first record in the CI run of commit adc35c1, drawn by ``python3 -m
+volleyrx plot wake``. DOUT follows the pattern within a few periods, and READY rises at the clock
+fall after the 24th full window, 765.8 ns after EN.
 
 Benches
 -------
@@ -470,10 +913,14 @@ Every bench is a plain ngspice deck in bench/, named after it. Each starts with 
 every node is defined, and raises EN after 5 ns unless it measures something else. The inputs
 are fed through 50 ohm per side with 200 fF of pad capacitance, and every pattern rests at zero
 until its first bit, because the coupling capacitors take the operating point's input as zero.
-DOUT drives a kit inverter (sg13g2_inv_1) over 20 fF in the chain, wake and gain benches. Every
-run sets ngspice's rshunt to 1e12 ohm as a convergence aid for the operating point with EN low.
-The chain benches simulate the extracted integrator as S1 and S2 and the other blocks as
-schematics.
+Every run sets ngspice's rshunt to 1e12 ohm as a convergence aid for the operating point with EN
+low. The chain benches simulate the extracted integrator as S1 and S2, the other blocks as
+schematics and rx_ctrl as its gate netlist over the kit's cells. The benches of the macro's
+function and supply (chain_fast, chain_slow, wake, supply, sleep, pins) instantiate volley_rx,
+with DOUT and READY each driving a kit inverter (sg13g2_inv_1) over 20 fF. The benches that read
+analog nodes (gain, levels, offset, loop, window, stage and the model's block runs) instantiate
+rx_front, the chain without rx_ctrl, whose sampler output Q drives a kit inverter in place of
+rx_ctrl's flop input, because the gate netlist more than doubles the cost of every time step.
 
 .. list-table::
    :header-rows: 1
@@ -509,18 +956,19 @@ schematics.
    * - offset
      - fast_mv, slow_mv, input_mv
      - A staircase from -9 mV to +9 mV in 0.75 mV steps, one step a bit, in both modes with the
-       same mismatch draw; the midpoint of the two levels at which the decisions change, and
-       the one of larger magnitude as input_mv. 99 when the decisions do not change once.
+       same mismatch draw; each decision is read on the sampler's output Q at the clock fall,
+       where rx_ctrl captures it; the midpoint of the two levels at which the decisions change,
+       and the one of larger magnitude as input_mv. 99 when the decisions do not change once.
    * - noise
      - input_uv, slow_uv
      - .noise on S1 held at mid-window, weighted by the S1 window of each mode (14.1 ns and
        123.5 ns); both are estimates, and only input_uv (32 Mb/s) has a row.
    * - wake
      - fast_ns, slow_ns
-     - EN rises in the S1 precharge, in the S1 window and with the clock low, the bias starting
-       from zero; the time from EN to the capturing edge of the first decision of an error-free
-       run that lasts to the end of at least 32 decisions, on a pattern that starts with ones.
-       The worst of the three. 1e9 when no such run exists.
+     - The whole macro, EN raised 0.5 ns after a clock rise and about 0.6 ns ahead of one, the
+       bias starting from zero; the time from EN to the rise of READY, the worse of the two.
+       1e9 unless READY is low before EN, rises once and stays high, and every decision under
+       it (at least 8) is right.
    * - supply
      - fast_ua, slow_ua
      - Mean supply current over 16 periods with alternating 10 mV bits.
@@ -540,15 +988,35 @@ schematics.
    * - hpf
      - corner_khz
      - .ac of rx_input_bias loaded by S1, from 50 ohm per side; the lower -3 dB frequency.
+   * - pins
+     - rxp_ff, rxn_ff, en_ff, mode_ff, clk_ff
+     - The whole macro enabled: the imaginary part of each input's current at 16 MHz at the
+       operating point, and the charge that the CLK source delivers over one rise, over VDD.
+       No row.
+   * - model
+     - gain_error_db, ber, bits and the fitted parameters
+     - A command bench (volleyrx/model.py): block runs of bench/model.sp, bench/hpf.sp and
+       bench/noise.sp through the run's own netlist, the fit, bench/gain.sp on the transistors,
+       and the model's gain and error-rate testbenches in Icarus (section Model).
+   * - logic
+     - failures, unknown_outputs
+     - A command bench with no corners (volleyrx/logic.py): the logic bench and the reset test
+       of bench/logic.sv in Icarus, the reset test on the RTL and on the synthesized netlist.
+   * - flow
+     - violations, slack_slow_ns, slack_fast_ns
+     - A command bench with no corners: ``bash flow/run.sh`` (section Control logic).
 
 Usage
 -----
 
 ``make typ MODE=fast`` runs the 127-bit chain at typical and prints its decisions and errors;
 ``MODE=slow`` runs the 32-bit pattern at 4 Mb/s. ``make corners`` runs the same at every corner,
-and ``make noise`` the noise estimates of both windows, each labelled an estimate. ``make check`` builds the netlists
-and stimuli, runs the tests of the measurement package, and runs ``signoff run`` on every
-configuration in signoff/. ``make layout`` draws the integrator into build/layout, and ``make extract`` extracts it
-through ``signoff extract`` and runs its one-stage gain and the chain's gain and common mode at
-tt on it. ``make window``, ``make crossings`` and ``make mismatch`` run the records above,
-outside CI. ``make model`` is not built yet and fails.
+and ``make noise`` the noise estimates of both windows, each labelled an estimate. ``make check``
+builds the netlists and stimuli, draws the integrator, runs the tests of the measurement
+package, and runs ``signoff run`` on every configuration in signoff/. ``make layout`` draws the
+integrator into build/layout, and ``make extract`` extracts it through ``signoff extract`` and
+runs its one-stage gain and the chain's gain and common mode at tt on it. ``make model`` runs
+the model bench at tt and the error-rate curve of this section's plot, ``make logic`` the logic
+bench and reset test, and ``make flow`` the control logic through the stock flow into
+build/flow. ``make window``, ``make crossings`` and ``make mismatch`` run the records above,
+outside CI.

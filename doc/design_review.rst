@@ -264,6 +264,19 @@ Power-down
 Same cell for both stages
    S1 and S2 are one cell, as in the first cut.
 
+Control logic
+   The plan's rx_ctrl registered the decision and raised READY after eight periods. READY now
+   follows case 12, the registers sit behind the clock gate of case 19, and MODE is latched
+   while EN is low (case 21). Its netlist is the stock flow's synthesis (31 cells), simulated as
+   the kit's transistor netlists in every bench of the whole macro.
+
+Model
+   The plan's model gave each stage a gain with soft saturation and an end-of-window common mode.
+   The model as built integrates over each window with the lag tau of the cascode-source pole,
+   keeps the droop I T/C per side, and adds the input high-pass, the coupling ratio, the bias
+   start-up and the offsets and noise. Its gain is within 0.1 dB of the transistors at every
+   corner in the CI run, against 1.5 dB allowed.
+
 Coupling values
    CC1 is 5 pF and RS 4.8 Mohm (24 us). The divider chain is 3.27 Mohm of rppd and draws 0.3 uA
    at tt. Every tap has a cap_cmim decoupling capacitor (1 pF on VCAS and VCM1, 5 pF on VCM2).

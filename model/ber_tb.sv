@@ -1,34 +1,7 @@
 `timescale 1ns/1ps
 
 module ber_tb #(
-    parameter real VDD       = 1.2,
-    parameter real TD        = 1.5e-9,
-    parameter real FHP       = 6.6e3,
-    parameter real KIN       = 0.96,
-    parameter real GM1_FAST  = 157e-6,
-    parameter real GM1_SLOW  = 42.2e-6,
-    parameter real GM2_FAST  = 157e-6,
-    parameter real GM2_SLOW  = 42.2e-6,
-    parameter real C1_FAST   = 420e-15,
-    parameter real C1_SLOW   = 666e-15,
-    parameter real C2_FAST   = 190e-15,
-    parameter real C2_SLOW   = 436e-15,
-    parameter real I1_FAST   = 4.03e-6,
-    parameter real I1_SLOW   = 1.02e-6,
-    parameter real I2_FAST   = 4.03e-6,
-    parameter real I2_SLOW   = 1.02e-6,
-    parameter real TAU1_FAST = 0.2e-9,
-    parameter real TAU1_SLOW = 0.2e-9,
-    parameter real TAU2_FAST = 0.2e-9,
-    parameter real TAU2_SLOW = 0.2e-9,
-    parameter real VSAT1     = 0.3,
-    parameter real VSAT2     = 0.3,
-    parameter real KC        = 0.91,
-    parameter real VOS_SA    = 0.0,
-    parameter real VOS_IN    = 0.0,
-    parameter real VN_IN     = 200e-6,
-    parameter real TBIAS     = 30e-9,
-    parameter integer SEED   = 1
+`include "rx_model_parameters.svh"
 ) ();
 
     real rxp = 0.0;
@@ -39,12 +12,7 @@ module ber_tb #(
     wire dout, ready;
 
     rx_model #(
-        .VDD(VDD), .TD(TD), .FHP(FHP), .KIN(KIN), .GM1_FAST(GM1_FAST), .GM1_SLOW(GM1_SLOW),
-        .GM2_FAST(GM2_FAST), .GM2_SLOW(GM2_SLOW), .C1_FAST(C1_FAST), .C1_SLOW(C1_SLOW),
-        .C2_FAST(C2_FAST), .C2_SLOW(C2_SLOW), .I1_FAST(I1_FAST), .I1_SLOW(I1_SLOW),
-        .I2_FAST(I2_FAST), .I2_SLOW(I2_SLOW), .TAU1_FAST(TAU1_FAST), .TAU1_SLOW(TAU1_SLOW),
-        .TAU2_FAST(TAU2_FAST), .TAU2_SLOW(TAU2_SLOW), .VSAT1(VSAT1), .VSAT2(VSAT2), .KC(KC),
-        .VOS_SA(VOS_SA), .VOS_IN(VOS_IN), .VN_IN(VN_IN), .TBIAS(TBIAS), .SEED(SEED)
+`include "rx_model_overrides.svh"
     ) dut (.RXP(rxp), .RXN(rxn), .CLK(clk), .EN(en), .MODE(mode), .DOUT(dout), .READY(ready));
 
     real period, amplitude;

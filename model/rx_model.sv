@@ -1,34 +1,7 @@
 `timescale 1ns/1ps
 
 module rx_model #(
-    parameter real VDD       = 1.2,
-    parameter real TD        = 1.5e-9,
-    parameter real FHP       = 6.6e3,
-    parameter real KIN       = 0.96,
-    parameter real GM1_FAST  = 157e-6,
-    parameter real GM1_SLOW  = 42.2e-6,
-    parameter real GM2_FAST  = 157e-6,
-    parameter real GM2_SLOW  = 42.2e-6,
-    parameter real C1_FAST   = 420e-15,
-    parameter real C1_SLOW   = 666e-15,
-    parameter real C2_FAST   = 190e-15,
-    parameter real C2_SLOW   = 436e-15,
-    parameter real I1_FAST   = 4.03e-6,
-    parameter real I1_SLOW   = 1.02e-6,
-    parameter real I2_FAST   = 4.03e-6,
-    parameter real I2_SLOW   = 1.02e-6,
-    parameter real TAU1_FAST = 0.2e-9,
-    parameter real TAU1_SLOW = 0.2e-9,
-    parameter real TAU2_FAST = 0.2e-9,
-    parameter real TAU2_SLOW = 0.2e-9,
-    parameter real VSAT1     = 0.3,
-    parameter real VSAT2     = 0.3,
-    parameter real KC        = 0.91,
-    parameter real VOS_SA    = 0.0,
-    parameter real VOS_IN    = 0.0,
-    parameter real VN_IN     = 200e-6,
-    parameter real TBIAS     = 30e-9,
-    parameter integer SEED   = 1
+`include "rx_model_parameters.svh"
 ) (
     input  real  RXP,
     input  real  RXN,

@@ -56,8 +56,8 @@ def simulate(folder, name, top, sources, names):
     image = folder / f"{name}.vvp"
     image.unlink(missing_ok=True)
 
-    command = ["iverilog", "-g2012", "-gno-specify", "-s", top, "-o", str(image),
-               *map(str, sources)]
+    command = ["iverilog", "-g2012", "-gno-specify", "-I", str(ROOT / "model"), "-s", top,
+               "-o", str(image), *map(str, sources)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (folder / f"{name}.compile.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not image.is_file():

@@ -424,7 +424,8 @@ def icarus(folder, top, values, runs):
     binary.unlink(missing_ok=True)
     settings = [f"-P{top}.{name}={value:.9g}" if name != "SEED" else f"-P{top}.{name}={value:d}"
                 for name, value in values.items()]
-    command = (["iverilog", "-g2012", "-gno-specify", "-s", top, "-o", str(binary)] + settings
+    command = (["iverilog", "-g2012", "-gno-specify", "-I", str(ROOT / "model"), "-s", top,
+                "-o", str(binary)] + settings
                + [str(path) for path in sources] + kit_files())
     done = subprocess.run(command, capture_output=True, text=True)
     (folder / f"{top}.compile.log").write_text(" ".join(command) + "\n" + done.stdout

@@ -4,16 +4,17 @@ volley-rx is a receiver front-end macro for a wearable chip that talks over huma
 communication. It takes a differential signal of a few millivolts from a flat, lossy channel and
 turns it into NRZ decisions at 32 Mb/s or 4 Mb/s. Two discrete-time integrating stages, each with
 clock-gated PMOS precharge, a cascoded NMOS input pair and a cross-coupled NMOS pair at the cascode
-sources, drive a StrongARM sampler and the kit's flop. It is built from IHP SG13G2 sg13_lv devices
-at 1.2 V, and the radio duty-cycles it through EN.
+sources, drive a StrongARM sampler, and the control logic registers the decision on DOUT and
+raises READY once the decisions are valid. It is built from IHP SG13G2 sg13_lv devices at 1.2 V,
+and the radio duty-cycles it through EN.
 
 ```
- RXP --||--+--> S1 --||--+--> S2 --> StrongARM + SR latch --> sg13g2_dfrbp_1 --> DOUT
- RXN --||--+         CC2 |
-   rx_input_bias    rx_couple (S2 inputs reset to VCM2)
-   (always on: VCM1, VCM2, VCAS taps)
- CLK, EN, MODE --> rx_clkgen --> PRE1_N INT1 INT1_N PRE2_N INT2 INT2_N SCLK FCLK FAST SLOW
- EN -------------> rx_bias ----> VBN
+ RXP --||--+--> S1 --||--+--> S2 --> StrongARM + SR latch --> rx_ctrl --> DOUT, READY
+ RXN --||--+         CC2 |                                    (kit cells)
+   rx_input_bias    rx_couple (S2 inputs reset to VCM2)           | MODE_Q
+   (always on: VCM1, VCM2, VCAS taps)                             v
+ CLK, EN, MODE_Q --> rx_clkgen --> PRE1_N INT1 INT1_N PRE2_N INT2 INT2_N SCLK FAST SLOW
+ EN ---------------> rx_bias ----> VBN
 ```
 
 The reference manual is [doc/datasheet.rst](doc/datasheet.rst). The review of the plan is in
@@ -23,45 +24,47 @@ The reference manual is [doc/datasheet.rst](doc/datasheet.rst). The review of th
 ## Results
 
 Worst value over every corner, crossing and mismatch sample that the row asks for, from
-`signoff run signoff/volley_rx.toml` in the CI run of a clean clone (commit 2a5cef4, `bash .ci/run` in a fresh clone). S1 and S2 are the
-drawn integrator, extracted by Magic with its wiring capacitance; the other blocks are schematic
-netlists with estimated wire loads. signoff words every status "on the schematic" in this
-configuration, because part of the chain is schematic. No figure comes from the model. Rows not
-met and parts not built yet are listed in signoff/pending.
+`signoff run signoff/volley_rx.toml` in the CI run of a clean clone (commit adc35c1, `bash .ci/run`
+in a fresh clone). S1 and S2 are the drawn integrator, extracted by Magic with its wiring
+capacitance; rx_ctrl is its synthesized gate netlist over the kit's transistor-level cells; the
+other blocks are schematic netlists with estimated wire loads. signoff words every status "on the
+schematic" in this configuration, because part of the chain is schematic. model_gain and ber
+come from the real-number model fitted at each corner, the logic rows from Icarus and the flow
+rows from OpenROAD. Open items are listed in signoff/pending.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| two-stage gain at the end of integration, 32 Mb/s | at least 24 dB | 28.202 dB | slow temp=-20 vdd=1.08 | met on the schematic |
+| two-stage gain at the end of integration, 32 Mb/s | at least 24 dB | 28.2 dB | slow temp=-20 vdd=1.08 | met on the schematic |
 | two-stage gain at the end of integration, 4 Mb/s | at least 30 dB | 32.079 dB | slow temp=85 vdd=1.08 | met on the schematic |
-| second-stage output common mode at the end of integration, 32 Mb/s | at least 0.45 V | 0.73621 V | fast temp=85 vdd=1.08 | met on the schematic |
-| second-stage output common mode at the end of integration, 4 Mb/s | at least 0.45 V | 0.69403 V | fast temp=85 vdd=1.08 | met on the schematic |
+| second-stage output common mode at the end of integration, 32 Mb/s | at least 0.45 V | 0.73638 V | fast temp=85 vdd=1.08 | met on the schematic |
+| second-stage output common mode at the end of integration, 4 Mb/s | at least 0.45 V | 0.69415 V | fast temp=85 vdd=1.08 | met on the schematic |
 | input-referred offset, untrimmed, fixed-seed mismatch samples | at most 2.5 mV | 2.4889 mV | fast, sigma of 30 samples | met on the schematic |
 | input-referred noise at 32 Mb/s, a .noise estimate weighted by the integration window | at most 250 uV rms | 214.19 uV rms | slow temp=85 | met on the schematic |
-| enable to first correct decision at 32 Mb/s, bias starting from zero current | at most 1000 ns | 179.69 ns | slow | met on the schematic |
-| enable to first correct decision at 4 Mb/s, bias starting from zero current | at most 1000 ns | 624.5 ns | tt | met on the schematic |
-| supply current at 32 Mb/s | at most 300 uA | 39.589 uA | tt | met on the schematic |
-| supply current at 4 Mb/s | at most 60 uA | 10.853 uA | tt | met on the schematic |
-| powered-down supply current with the bias divider on | at most 1 uA | 0.57175 uA | fast temp=85 vdd=1.32 | met on the schematic |
+| enable to first correct decision at 32 Mb/s, bias starting from zero current | at most 1000 ns | 765.79 ns | slow | met on the schematic |
+| enable to first correct decision at 4 Mb/s, bias starting from zero current | at most 1000 ns | 875.17 ns | slow | met on the schematic |
+| supply current at 32 Mb/s | at most 300 uA | 47.017 uA | tt | met on the schematic |
+| supply current at 4 Mb/s | at most 60 uA | 11.781 uA | tt | met on the schematic |
+| powered-down supply current with the bias divider on | at most 1 uA | 0.81181 uA | fast temp=85 vdd=1.32 | met on the schematic |
 | whole chain, 127-bit PRBS7 at 10 mV peak differential, 32 Mb/s, errors including missing decisions | at most 0 | 0 | tt | met on the schematic |
 | whole chain, 127-bit PRBS7 at 10 mV peak differential, 32 Mb/s, every corner | at most 0 | 0 | tt | met on the schematic |
 | whole chain, 32-bit pattern at 10 mV peak differential, 4 Mb/s, every corner | at most 0 | 0 | tt | met on the schematic |
-| stability of the cross-coupled loop, gm34/gm56 at mid-window, worst stage and mode | at most 0.9 | 0.76314 | fast temp=85 vdd=1.32 | met on the schematic |
+| stability of the cross-coupled loop, gm34/gm56 at mid-window, worst stage and mode | at most 0.9 | 0.76316 | fast temp=85 vdd=1.32 | met on the schematic |
 | beta-multiplier start-up from zero current, after EN and after a supply ramp | at most 500 ns | 114.22 ns | slow | met on the schematic |
-| two-stage gain of the model against the transistors at the same corner, worst mode | at most 1.5 dB |  |  | not measured |
-| model error rate at 6 mV peak differential, 32 Mb/s, 2.5 mV fixed offset and the estimated noise, at least 3 million bits | at most 1e-06 |  |  | not measured (stretch) |
-| self-checking bench of the control logic around the model | at most 0 |  |  | not measured |
-| reset test in Icarus, outputs after reset that are unknown | at most 0 |  |  | not measured |
-| routing and DRC violations of the control logic after the stock OpenROAD flow | at most 0 |  |  | not measured |
-| worst setup and hold slack at the slow corner with a 5 % derate | at least 0 ns |  |  | not measured |
-| worst setup and hold slack at the fast corner with a 5 % derate | at least 0 ns |  |  | not measured |
-| cascode drain-source voltage at the end of the window, worst stage and mode | at least 0.25 V | 0.26222 V | fast temp=85 vdd=1.08 | met on the schematic |
+| two-stage gain of the model against the transistors at the same corner, worst mode | at most 1.5 dB | 0.094589 dB | fast | met on the schematic |
+| model error rate at 6 mV peak differential, 32 Mb/s, 2.5 mV fixed offset and the estimated noise, at least 3 million bits | at most 1e-06 | 3.3333e-07 | fast | met on the schematic (stretch) |
+| self-checking bench of the control logic around the model | at most 0 | 0 | tt | met |
+| reset test in Icarus, outputs after reset that are unknown | at most 0 | 0 | tt | met |
+| routing and DRC violations of the control logic after the stock OpenROAD flow | at most 0 | 0 | tt | met |
+| worst setup and hold slack at the slow corner with a 5 % derate | at least 0 ns | 0.4304 ns | tt | met |
+| worst setup and hold slack at the fast corner with a 5 % derate | at least 0 ns | 0.1508 ns | tt | met |
+| cascode drain-source voltage at the end of the window, worst stage and mode | at least 0.25 V | 0.26224 V | fast temp=85 vdd=1.08 | met on the schematic |
 | cross-pair tail voltage at the end of the window, worst stage and mode | at least 0.1 V | 0.11606 V | slow temp=-20 vdd=1.08 | met on the schematic |
 | lower -3 dB frequency of the input coupling from a 50 ohm source | at most 10 kHz | 7.5346 kHz | fast temp=-20 | met on the schematic |
 
 The drawn integrator has a configuration of its own, `signoff/rx_integrator.toml`: zero DRC
 errors in the kit's KLayout deck, an LVS match of 31 devices and 13 ports, 4895 um2, and a
 one-stage gain of at least 11.50 dB at 32 Mb/s (at least 10 dB) at the slow corner, 1.08 V,
--20 C on the extracted netlist (CI run of commit 2a5cef4).
+-20 C on the extracted netlist (same CI run).
 
 ## Use
 
@@ -70,20 +73,32 @@ make typ MODE=fast     # 127-bit PRBS7 at 32 Mb/s at typical: decisions and erro
 make check             # netlists, stimuli, layout, tests, and signoff run on every configuration
 ```
 
-| Target | What it runs |
-|---|---|
-| `make typ MODE=fast` or `MODE=slow` | the whole chain at typical, with its decisions and errors |
-| `make corners` | the same at every corner |
-| `make noise` | the .noise estimates of S1 in both windows, printed as estimates |
-| `make layout` | the Magic script of the integrator, into build/layout |
-| `make extract` | Magic and netgen through `signoff extract`, then the one-stage gain and the chain's gain and common mode at tt on the extracted integrator |
-| `make window` | the integration window at the slow corner, 1.08 V, -20 C |
-| `make crossings` | each block's shortest bench at the process and passive crossings, outside CI (6 min 50 s on 8 cores) |
-| `make mismatch` | the loop bench over 30 mismatch samples at the slow and fast corners, outside CI |
-| `make check` | everything that CI runs |
+CI takes about 56 minutes on 8 cores, over its aim of 30 minutes: the 90 offset samples take 61 %
+of the run time of the spec rows (9211 of 14978 s of benches), and the benches of the whole macro
+carry the 390 devices of rx_ctrl's gate netlist, which more than doubles the cost of each of their
+time steps. Times are wall-clock on 8 cores. Those marked CI are the bench times of the CI run above, where
+eight runs shared the cores; the others were timed on their own unless the row says otherwise.
+
+| Target | What it runs | Time |
+|---|---|---|
+| `make netlists` | the xschem netlists, and rx_ctrl synthesized by the stock flow and written as SPICE | 7 s |
+| `make typ MODE=fast` or `MODE=slow` | the whole chain at typical, with its decisions and errors | 10 min fast, 2 min 40 s slow (CI) |
+| `make corners` | the same at every corner, in parallel | 11 min fast, 3 min 20 s slow (CI) |
+| `make noise` | the .noise estimates of S1 in both windows, printed as estimates | 3 s |
+| `make layout` | the Magic script of the integrator, into build/layout | 1 s |
+| `make extract` | Magic and netgen through `signoff extract`, then the one-stage gain and the chain's gain and common mode at tt on the extracted integrator | 1 min 20 s (while CI faults ran) |
+| `make model` | the model bench at tt (fit, gain against the transistors, 3 million bits), then the error rate against amplitude into doc/model_ber.png | 7 min 40 s in a clean clone, venv and netlists included, while CI ran on the other cores |
+| `make logic` | the logic bench around the model and the reset test in Icarus | 1 s |
+| `make flow` | rx_ctrl through the stock OpenROAD flow, routed and timed at both corners, into build/flow | 50 s (CI, 2 cores) |
+| `make window` | the integration window at the slow corner, 1.08 V, -20 C | 1 min (while CI faults ran) |
+| `make crossings` | each block's shortest bench at the process and passive crossings, outside CI | 6 min 50 s on commit 976acd4, before the control logic; not timed since |
+| `make mismatch` | the loop bench over 30 mismatch samples at the slow and fast corners, outside CI | not timed |
+| `make test` | the tests of the measurement and fitting package | 35 s |
+| `make check` | everything that CI runs | 56 min (`bash .ci/run`, commit adc35c1) |
 
 The project needs `signoff`, the sign-off command installed on this machine, together with
-ngspice, xschem, Magic, netgen, KLayout and the IHP SG13G2 kit under `PDK_ROOT`. The last line
+ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts
+under `FLOW_HOME`, and the IHP SG13G2 kit under `PDK_ROOT`. The last line
 of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 every failure is on the list of open items, `signoff/pending`, which CI prints. The measurement
 package `volleyrx` needs numpy, scipy and matplotlib (`requirements.txt`); `make` installs them
