@@ -336,7 +336,9 @@ droop and differential ramp, and the stage's operating point at mid-window gives
 operating-point form of Gm, gm1 gc/(gc + gds1 + gds3 - gm3) with gc = gm5 + gmb5 + gds5. C is
 I T over the droop, Gm the ramp's slope times C, and tau its intercept. bench/hpf gives FHP,
 bench/noise the noise estimate for VN_IN (an estimate from .noise, weighted by the 14.1 ns
-window), and VOS_SA is taken as zero. The bench then runs bench/gain on the transistors and the
+window), and VOS_SA is taken as zero. VSAT is set to 2 I T / C, the swing with the whole current on
+one side, and is not fitted. TBIAS is fitted so that the model's stage current reaches 99 % of
+its final value when S1's input tail does. The bench then runs bench/gain on the transistors and the
 model's gain testbench with the fitted parameters in both modes, and the model's error-rate
 testbench over 3 million bits of PRBS31 at 6 mV peak differential and 32 Mb/s with VOS_IN =
 2.5 mV.
