@@ -73,7 +73,7 @@ make typ MODE=fast     # 127-bit PRBS7 at 32 Mb/s at typical: decisions and erro
 make check             # netlists, stimuli, layout, tests, and signoff run on every configuration
 ```
 
-CI takes about 56 minutes on 8 cores, over its aim of 30 minutes: the 90 offset samples take 61 %
+CI takes 53 to 56 minutes on 8 cores, over its aim of 30 minutes: the 90 offset samples take 61 %
 of the run time of the spec rows (9211 of 14978 s of benches), and the benches of the whole macro
 carry the 390 devices of rx_ctrl's gate netlist, which more than doubles the cost of each of their
 time steps. Times are wall-clock on 8 cores. Those marked CI are the bench times of the CI run above, where
@@ -94,7 +94,7 @@ eight runs shared the cores; the others were timed on their own unless the row s
 | `make crossings` | each block's shortest bench at the process and passive crossings, outside CI | 6 min 50 s on commit 976acd4, before the control logic; not timed since |
 | `make mismatch` | the loop bench over 30 mismatch samples at the slow and fast corners, outside CI | not timed |
 | `make test` | the tests of the measurement and fitting package | 35 s |
-| `make check` | everything that CI runs | 56 min (`bash .ci/run`, commit adc35c1) |
+| `make check` | everything that CI runs | 53 min to 56 min (`bash .ci/run`, commits 3c34ba7 and adc35c1) |
 
 The project needs `signoff`, the sign-off command installed on this machine, together with
 ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts
