@@ -3,7 +3,7 @@ import re
 import shlex
 import sys
 
-from . import decisions, gates, loop, noise, patterns, plots, stimulus, wrdata
+from . import decisions, gates, logic, loop, model, noise, patterns, plots, stimulus, wrdata
 
 
 def figure(name, value):
@@ -92,8 +92,6 @@ def run_loop(arguments, argv):
 
 
 def run_model(arguments, argv):
-    from . import model
-
     figures, notes = model.run(arguments.header, arguments.netlist, arguments.top, arguments.dir)
     for name, value in figures.items():
         figure(name, value)
@@ -102,8 +100,6 @@ def run_model(arguments, argv):
 
 
 def run_ber_curve(arguments, argv):
-    from . import model
-
     points = model.ber_curve(arguments.parameters, arguments.dir,
                              [amplitude * 1e-3 for amplitude in arguments.amplitudes_mv],
                              arguments.bits)
@@ -123,8 +119,6 @@ def run_gates(arguments, argv):
 
 
 def run_logic(arguments, argv):
-    from . import logic
-
     for name, value in logic.run(arguments.dir, arguments.netlist).items():
         figure(name, value)
 

@@ -57,14 +57,15 @@ def loop_devices(text, name="rx_integrator"):
                  if gate == other and side in (drain, source) and other not in (drain, source)]
         cascode = [device for device, drain, gate, source in devices
                    if gate in CASCODE_GATES and side in (drain, source)]
-        if not cross or not cascode:
-            raise ValueError(f"{name}: no cross device or no cascode on {side}")
+        for role, names in (("cross", cross), ("cascode", cascode)):
+            if not names:
+                raise ValueError(f"{name}: no {role} device on {side}")
         found[side] = (cross, cascode)
     return found
 
 
-def probe(stage, device):
-    return f"@n.xdut.{stage}.{device}.n{NMOS}[gm]"
+def probe(stage, device, quantity="gm"):
+    return f"@n.xdut.{stage}.{device}.n{NMOS}[{quantity}]"
 
 
 def control(found, period, mode):
@@ -87,11 +88,16 @@ def control(found, period, mode):
     return lines
 
 
-def deck(bench, found):
+def bench_body(bench):
+    """The lines of a bench deck that gets its control block from volleyrx."""
     text = Path(bench).read_text()
     if ".control" in text.lower():
-        raise ValueError(f"{bench}: the loop bench gets its control block from volleyrx")
-    body = text.rstrip().removesuffix(".end").rstrip().splitlines()
+        raise ValueError(f"{bench}: this bench gets its control block from volleyrx")
+    return text.rstrip().removesuffix(".end").rstrip().splitlines()
+
+
+def deck(bench, found):
+    body = bench_body(bench)
     lines = [".control", "let gain = 0"]
     lines += control(found, "31.25n", 1)
     lines += control(found, "250n", 0)

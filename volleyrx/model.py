@@ -12,11 +12,10 @@ from . import loop, noise, wrdata
 from .decisions import crossings
 
 ROOT = Path(__file__).resolve().parent.parent
-STAGES = ("xs1", "xs2")
+STAGES = loop.STAGES
 OUTPUTS = {"xs1": "s1", "xs2": "s2"}
-SIDES = ("pp", "pn")
+SIDES = loop.SIDES
 INPUT_GATES = ("inp", "inn")
-CASCODE_GATES = ("vcas", "vcasf")
 TAIL_GATES = ("vbn", "vbnf")
 CROSS_TAILS = ("tailx", "tailxf")
 
@@ -62,21 +61,13 @@ class Stopped(ValueError):
 def stage_devices(text, name="rx_integrator"):
     devices = loop.nmos_devices(text, name)
     found = {}
-    for side, other in (SIDES, SIDES[::-1]):
-        roles = {
-            "input": [device for device, drain, gate, source in devices
-                      if gate in INPUT_GATES and side in (drain, source)
-                      and "taili" in (drain, source)],
-            "cross": [device for device, drain, gate, source in devices
-                      if gate == other and side in (drain, source)
-                      and other not in (drain, source)],
-            "cascode": [device for device, drain, gate, source in devices
-                        if gate in CASCODE_GATES and side in (drain, source)],
-        }
-        for role, names in roles.items():
-            if not names:
-                raise ValueError(f"{name}: no {role} device on {side}")
-        found[side] = roles
+    for side, (cross, cascode) in loop.loop_devices(text, name).items():
+        inputs = [device for device, drain, gate, source in devices
+                  if gate in INPUT_GATES and side in (drain, source)
+                  and "taili" in (drain, source)]
+        if not inputs:
+            raise ValueError(f"{name}: no input device on {side}")
+        found[side] = {"input": inputs, "cross": cross, "cascode": cascode}
     for tail, nets in (("taili", ("taili",)), ("tailx", CROSS_TAILS)):
         names = [device for device, drain, gate, source in devices
                  if gate in TAIL_GATES and {drain, source} & set(nets)
@@ -85,10 +76,6 @@ def stage_devices(text, name="rx_integrator"):
             raise ValueError(f"{name}: no tail device on {tail}")
         found[tail] = names
     return found
-
-
-def probe(stage, device, quantity):
-    return f"@n.xdut.{stage}.{device}.n{loop.NMOS}[{quantity}]"
 
 
 # sums over the fingers of each side, one vector for each term of Gm
@@ -111,12 +98,12 @@ def stage_control(found, mode, period, level):
     for stage in STAGES:
         for side in SIDES:
             for term, role, quantity in SIDE_TERMS:
-                names = [probe(stage, device, quantity) for device in found[side][role]]
+                names = [loop.probe(stage, device, quantity) for device in found[side][role]]
                 probes += names
                 sums.append((term_name(stage, side, term),
                              " + ".join(f"abs({name})" for name in names)))
         for tail in ("taili", "tailx"):
-            names = [probe(stage, device, "ids") for device in found[tail]]
+            names = [loop.probe(stage, device, "ids") for device in found[tail]]
             probes += names
             sums.append((f"{tail}_{stage}", " + ".join(f"abs({name})" for name in names)))
 
@@ -133,10 +120,7 @@ def stage_control(found, mode, period, level):
 
 
 def stage_deck(bench, found):
-    text = Path(bench).read_text()
-    if ".control" in text.lower():
-        raise ValueError(f"{bench}: the stage runs get their control block from volleyrx")
-    body = text.rstrip().removesuffix(".end").rstrip().splitlines()
+    body = loop.bench_body(bench)
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for mode, period, level in MODES:
         lines += stage_control(found, mode, period, level)
