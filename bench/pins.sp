@@ -16,6 +16,7 @@ vmode mode 0 dc {vdd} ac {acmode}
 vclk clk 0 pulse(0 {vdd} {2*per-0.1n} 0.2n 0.2n {per/2-0.2n} {per})
 
 xdut vdd 0 rxp rxn clk en mode dout ready volley_rx
+* DOUT and READY each into a kit gate input over a wire
 xwdout dout 0 cparasitic C=20f
 xload dout_b dout vdd 0 sg13g2_inv_1
 xwready ready 0 cparasitic C=20f

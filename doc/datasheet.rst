@@ -853,7 +853,8 @@ From the bottom up: the tail mirrors with dummies, the input pair in common cent
 N N P) with dummies, the cross pair interdigitated on the same 2 um grid, the cascodes in two
 stacked rows, the PMOS precharge and steering devices in an n-well ring, and CS, CF, CF, CS in
 one symmetric row. The cell is 4895 um2. Extraction puts 22.3 fF and 22.8 fF of wiring on the
-cascode sources PP and PN, 13.2 fF on each output and 203 fF on all nets together.
+cascode sources PP and PN, 13.1 fF on each output and 202 fF on all nets together (the extracted
+netlist of the rx_integrator configuration in the CI run of commit 3c34ba7).
 
 .. list-table::
    :header-rows: 1

@@ -249,3 +249,17 @@ bias leaves its zero-current state on picoampere currents. The three runs gave t
 time, but without the start-up the first right decision came at bit 5 with the tighter
 tolerances and at bit 22 with the other two, so how long the bias takes to leave zero current
 without its start-up depends on the solver's tolerances as much as on leakage.
+
+Timestep too small in the levels bench
+--------------------------------------
+Once the levels bench ran on rx_front, its 32 Mb/s transient at the slow corner, 1.08 V, 85 C
+stopped at 188.9 ns with a timestep too small at rxp (CI run of commit fd4faa6), the same
+stiffness of the input MIM as in the entries above. The transient now takes steps of at most
+0.25 ns, and that run gave 0.463 V of cascode headroom and 0.163 V of cross tail there
+(``signoff sim signoff/volley_rx.toml levels --corner slow --at vdd=1.08 --at temp=85``).
+
+Loop bench without its load cell
+--------------------------------
+When the loop bench moved to rx_front, its deck gained the kit inverter that loads Q, but the
+bench's cell list still named the kit flop, so the inverter had no subcircuit and all 12 runs
+failed (CI run of commit fd4faa6). The cell list now names sg13g2_inv_1.

@@ -31,5 +31,6 @@ xwvcm2 VCM2 VSS cparasitic C=10f
 .subckt volley_rx VDD VSS RXP RXN CLK EN MODE DOUT READY
 xfront VDD VSS RXP RXN CLK EN MODE_Q Q rx_front
 xctrl VDD VSS CLK EN MODE Q DOUT READY MODE_Q rx_ctrl
+* wiring of the held mode to rx_clkgen
 xwmode MODE_Q VSS cparasitic C=5f
 .ends volley_rx
