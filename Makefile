@@ -3,6 +3,9 @@ PYTHON ?= python3
 CONFIG := signoff/volley_rx.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := rx_input_bias rx_integrator rx_couple rx_sampler rx_clkgen rx_bias
+DRAWN := rx_integrator
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice) build/ctrl/rx_ctrl.spice
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 STIMULI := build/stim/chain_fast.inc build/stim/chain_slow.inc build/stim/wake.inc
@@ -33,17 +36,17 @@ netlists: $(NETLISTS)
 stimuli: $(STIMULI)
 
 # whole chain at typical, decisions and errors
-typ: netlists stimuli
+typ: netlists stimuli layout
 	signoff sim $(CONFIG) $(CHAIN) --corner tt
 	@cat $(RUNS).$(CHAIN)/spec/$(CHAIN)/tt/post.log
 
 # whole chain at every corner
-corners: netlists stimuli
+corners: netlists stimuli layout
 	signoff sim $(CONFIG) $(CHAIN)
 	@for log in $(RUNS).$(CHAIN)/spec/$(CHAIN)/*/post.log; do echo "$$log"; cat "$$log"; done
 
 # .noise estimates of S1 in both windows; the row judges the 32 Mb/s one (input_uv) alone
-noise: netlists | $(VENV)/bin/python
+noise: netlists layout | $(VENV)/bin/python
 	signoff sim $(CONFIG) noise --corner tt
 	@grep -h "$(NOISE_FIGURE)" $(RUNS).noise/spec/noise/*/post.log
 
@@ -77,12 +80,14 @@ test: | $(VENV)/bin/python
 check: netlists stimuli layout test
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
+layout: $(LAYOUTS)
+
 # magic exits 0 after a Tcl error, so the GDS is removed first and checked for
-layout:
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
-	rm -f build/layout/rx_integrator.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/rx_integrator.tcl < /dev/null > build/layout/magic.log 2>&1
-	@test -s build/layout/rx_integrator.gds || { cat build/layout/magic.log; exit 1; }
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { cat build/layout/$*.log; exit 1; }
 
 # the drawn integrator, matched and extracted, then its one-stage gain and the chain's gain and
 # common mode at tt on it

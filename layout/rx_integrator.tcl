@@ -3,14 +3,11 @@
 # Every finger is one generator cell, so that fingers of different devices can be interleaved.
 # Sizes are per finger: the schematic's w is the finger width times its ng.
 
-set out [file normalize build/layout]
-file mkdir $out
+source [file join [file dirname [info script]] draw.tcl]
 drc off
 crashbackups stop
 load rx_integrator -silent
 
-set extent 0
-set grid 0.005
 set pitch 0.6
 set margin 0.9
 
@@ -94,30 +91,6 @@ set cf_size 10
 set cs_size 12.8
 
 # drawing
-
-proc on_grid {value} {
-    return [format %.3f [expr {round($value / $::grid) * $::grid}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [on_grid [expr {min($x1, $x2)}]]um [on_grid [expr {min($y1, $y2)}]]um \
-        [on_grid [expr {max($x1, $x2)}]]um [on_grid [expr {max($y1, $y2)}]]um
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc place {generator name x y args} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$generator $name {*}$args
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move to [on_grid [expr {$x - ($x2 - $x1) / 2}]]um [on_grid $y]um
-    set ::extent [expr {max($::extent, abs($x) + ($x2 - $x1) / 2)}]
-    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
-}
 
 # finger orders
 
@@ -311,13 +284,6 @@ proc riser {net x zones {via4 {}}} {
     rect m4 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
 }
 
-# metal1 to metal3 on a metal2 pad large enough for its minimum area
-proc stack {x y} {
-    rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-    square via1 $x $y 0.15
-    square via2 $x $y 0.15
-}
-
 proc tie_strip {} {
     set ::y [expr {$::y + 0.3}]
     lappend ::ties $::y
@@ -490,10 +456,6 @@ foreach key [array names uses] {
 }
 
 # ports
-proc port_label {name layer x y} {
-    box values [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
-    label $name c $layer
-}
 foreach {net zone} {INP pair_gates INN pair_gates OUTP pmos_strips OUTN pmos_strips \
         PRE_N pmos_gates INT pmos_gates FAST tail_gates SLOW tail_gates VBN tail_gates \
         VCAS cascode_gates INT_N pmos_gates} {
@@ -502,10 +464,4 @@ foreach {net zone} {INP pair_gates INN pair_gates OUTP pmos_strips OUTN pmos_str
 port_label VDD m1 [expr {-$ring_in - 0.45}] $track(pmos_strips,VDD)
 port_label VSS m1 [expr {0.4 - $ring_x}] $track(pmos_strips,VSS)
 
-select top cell
-catch {cellname delete (UNNAMED)}
-cd $out
-gds write rx_integrator.gds
-writeall force
-puts "rx_integrator: [lrange [box values] 0 end]"
-quit -noprompt
+finish rx_integrator
