@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/volley_rx.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := rx_input_bias rx_integrator rx_couple rx_sampler rx_clkgen rx_bias
-DRAWN := rx_integrator
+DRAWN := rx_integrator rx_bias rx_sampler
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice) build/ctrl/rx_ctrl.spice
@@ -60,10 +60,12 @@ crossings: netlists stimuli layout | $(VENV)/bin/python
 	signoff sim sweep/crossings.toml startup hpf gain levels loop window chain_fast \
 	  --corner slow,fast,ss_bcs,ff_wcs --at vdd=1.08 --at temp=-20,85 -j $(JOBS) --out build/crossings
 
-# loop gain over 30 fixed-seed mismatch samples at the slow and fast corners; outside CI
-mismatch: netlists layout
-	signoff sim sweep/mismatch.toml loop --corner slow --at vdd=1.08 --at temp=-20 -j $(JOBS) --out build/mismatch/slow
-	signoff sim sweep/mismatch.toml loop --corner fast --at vdd=1.32 --at temp=85 -j $(JOBS) --out build/mismatch/fast
+# loop gain over 30 fixed-seed mismatch samples at the slow and fast corners, and a second
+# draw of the offset row at its worst corner; outside CI
+mismatch: netlists layout | $(VENV)/bin/python
+	signoff sim sweep/mismatch.toml loop_balanced --corner slow --at vdd=1.08 --at temp=-20 -j $(JOBS) --out build/mismatch/slow
+	signoff sim sweep/mismatch.toml loop_balanced --corner fast --at vdd=1.32 --at temp=85 -j $(JOBS) --out build/mismatch/fast
+	signoff sim $(CONFIG) offset --corner fast --samples 30 --seed 2 -j $(JOBS) --out build/mismatch/offset_seed2
 
 # control logic around the model and its reset test in Icarus
 logic: netlists | $(VENV)/bin/python

@@ -222,6 +222,54 @@ Findings
        follows the inverse of MODE and SLOW follows MODE.
      - Fault mode_swapped, caught by gain_fast; the model bench's fit of S1 at 32 Mb/s under
        the patch (datasheet, section Model).
+   * - 23
+     - In a fresh clone, ``make typ MODE=fast`` stopped with "there is no file
+       build/layout/rx_integrator.gds", and so did ``make corners`` and ``make noise``, because
+       only ``make check`` built the layout that signoff/volley_rx.toml names.
+     - The README's first command failed for every new user.
+     - One make rule builds each drawn block's GDS from its script, and every target that
+       simulates a drawn block depends on the layouts. CI runs ``make typ MODE=slow`` on its
+       clean clone before anything else is built and fails unless it prints errors = 0.
+     - CI (.ci/run); the README's commands in a fresh clone.
+   * - 24
+     - The loop record with mismatch ran each sample at zero input, so the sample's own
+       offset, amplified by S1, drove S2 off balance, and the maximum over the two sides
+       returned the starved side's ratio, about 0.97 whatever the sample. At the fast corner,
+       1.32 V, 85 C, sample 1 gave 0.184 and 0.977 on S2's two sides in 4 Mb/s mode, with
+       117 mV between its cascode sources.
+     - A false open record, and a plan to lower the loop gain at a cost of about 1 dB a stage.
+     - The record's bench (loop_balanced, sweep/mismatch.toml) first searches, in each mode,
+       for the input that sets S2's cascode sources equal at mid-window, and reports the
+       product of the two sides' ratios and its square root; the record judges the root. The
+       locked loop row keeps its figure at zero input without mismatch.
+     - ``make mismatch``; tests/test_loop.py (known answer, unequal sides in both orders,
+       garbled input).
+   * - 25
+     - The offset row was met at 2.489 mV against 2.5 mV, inside the scatter of a 30-sample
+       sigma (about 13 %). The base cascode and base cross pair carry most of the 4 Mb/s
+       variance and are interleaved in the layout, not common-centroid.
+     - Another draw, or a change near the input devices, can fail a locked row.
+     - Not repaired in this work: larger cascode and cross devices at the same W/L raise the
+       capacitance at the cascode sources, which sets the 32 Mb/s gain at the slow corner, and
+       no sizing was simulated. A second draw is recorded instead (``make mismatch``).
+     - Row offset_sigma; the second draw of ``make mismatch``; listed in signoff/pending.
+   * - 26
+     - The sigma of the mismatch samples hides a trip point that every sample shares, and the
+       offset staircase resolved the trip point to 0.75 mV only.
+     - A systematic offset of up to about 1 mV could pass unseen.
+     - The offset bench is a binary search of seven probes over +-12 mV in one transient, two
+       bits a probe, which resolves the trip point to 0.19 mV and simulates about 55 % of the
+       staircase's time. Rows offset_systematic_fast and offset_systematic_slow hold the trip
+       point of the chain without mismatch within +-0.5 mV at every corner.
+     - Rows offset_systematic_fast and offset_systematic_slow; tests/test_offset.py.
+   * - 27
+     - rx_ctrl's window counter kept its clock after READY, although it had stopped counting.
+     - 0.6 uA of the 47 uA at 32 Mb/s.
+     - The counter counts up to the mode's wait and is then left unclocked by a second clock
+       gate (a latch open while the gated clock is low, and an AND), and READY is taken from
+       the same compare. The netlist has 27 cells where it had 31.
+     - Rows logic_bench and logic_reset; bench supply_split (datasheet, section Supply
+       current).
 
 Changes to the plan
 -------------------

@@ -263,3 +263,76 @@ Loop bench without its load cell
 When the loop bench moved to rx_front, its deck gained the kit inverter that loads Q, but the
 bench's cell list still named the kit flop, so the inverter had no subcircuit and all 12 runs
 failed (CI run of commit fd4faa6). The cell list now names sg13g2_inv_1.
+
+Bias decoupling drawn smaller than its schematic
+------------------------------------------------
+Magic's cap_cmim generator limits w and l to 30 um by default, so the first layout of rx_bias
+drew C1 at 30 um a side where the schematic has 33 um, without an error. The script now raises
+the generator's wmax and lmax to 40 um. The kit's own device allows up to 8 pF, and DRC and LVS
+pass with C1 at 33 um.
+
+rppd without its EXTBlock layer
+-------------------------------
+Magic wrote R1 of rx_bias without EXTBlock (111/0), and the kit's deck flagged Rppd.d. The top
+cell now carries the layer as a MASKHINTS_EXTBLOCK property over every segment, with 0.18 um of
+enclosure.
+
+Metal1 minimum area on narrow fingers
+-------------------------------------
+The 0.15 um and 0.3 um fingers of rx_bias's start-up and clamps have source and drain pads
+below the Metal1 minimum area (M1.d), and on the long 0.15 um gates the full-width gate contact
+came within 0.15 um of them (M1.b). Each narrow pad gets a Metal1 patch, and the long gates are
+drawn with a shorter poly contact (polycov 40). The generator's Metal2 pads at the heads of the
+rppd segments were also under the Metal2 minimum area (M2.d) and are grown outward.
+
+Supply ring placed from the risers alone
+----------------------------------------
+The first ring of rx_bias was placed outside the outermost risers only. With the start-up fault
+patched in, the capacitor risers went away, and the VSS and VDD stubs came within 0.05 um of
+each other (M2.b). The ring now stands outside both the risers and the n-well, so the planted
+fault changes the circuit and not the DRC result.
+
+Loop record that read offset
+----------------------------
+The loop bench ran each mismatch sample at zero input, so the sample's own offset, amplified by
+S1, drove S2 about 117 mV off balance at mid-window, and the larger of the two sides' ratios
+was the starved side's, about 0.97 in every sample. The record now searches, in each mode, for
+the input that balances S2 and judges the square root of the product of both sides, 0.73 to
+0.78 at the fast corner. The input coupling blocks DC, so the bench steps that input together
+with EN, after the operating point, and the 24 us of the coupling hold it through the run.
+
+Sampler offset from its finger orientation
+------------------------------------------
+In the first layout of rx_sampler both input devices had their drains facing outward, so xp
+sat between two tail strips and xn beside a dummy: 1.77 fF from the tail to xp against 0.69 fF
+to xn, about 2.7 mV of offset at 0.75 V common mode. M9's drains now face the centre, and a
+ramp of +-5 mV in 0.25 mV steps on the extracted cell switches between -0.25 mV and 0 mV at
+both common modes.
+
+Sampler bench stalled at the clock fall
+---------------------------------------
+With an ideal supply and an ideal clock source the sampler bench stopped at the clock fall at
+the slow corner with a timestep too small at vdd#branch and then vclk#branch. The bench feeds
+the supply through 0.1 ohm and the clock through 50 ohm.
+
+Metal1 minimum area on the sampler's narrow strips
+--------------------------------------------------
+The generator's Metal1 on a 0.3 um strip is 0.063 um2, under the 0.09 um2 minimum (24 errors
+of M1.d). The script widens Metal1 on the strips of narrow devices.
+
+Sampler delay doubled by its wiring
+-----------------------------------
+The sampler's schematic resolved +-1 mV in at most 1.39 ns, but the drawn cell takes 3.16 ns at
+the slow corner, 1.08 V, -20 C, because the layout adds about 8 fF to each latch node, 5.7 fF to
+each buffer node and 10 fF to Q and QN, comparable with the devices' own capacitance. The
+decision is still held well before rx_ctrl takes it at the clock fall, but not within t_d, which
+a decision-feedback tap will need; the item is listed in signoff/pending.
+
+Operating point of the wake bench with the drawn sampler
+--------------------------------------------------------
+With the extracted sampler and bias in the macro, the wake bench's operating point at the slow
+corner failed through gmin stepping, source stepping and the transient operating point, at the
+bench's tolerances (abstol 1e-13, vntol 1e-7) and at ngspice's defaults alike, while it
+converged with the sampler on its schematic. More gmin and source steps, or a larger gmin, did
+not help. The wake deck sets rshunt to 1e11 ohm, ten times the configuration's, which
+converged; the wake rows at the slow corner then gave 765.7 ns and 875.1 ns.

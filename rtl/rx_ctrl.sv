@@ -14,6 +14,9 @@ module rx_ctrl (
     logic open_gate;
     logic armed;
     logic gclk;
+    logic counting;
+    logic count_open;
+    logic cclk;
     logic [4:0] windows;
 
     // mode is taken while the macro is off and held while it runs
@@ -28,11 +31,15 @@ module rx_ctrl (
     sg13g2_dlhrq_1 u_armed (.D(1'b1), .GATE(open_gate), .RESET_B(en), .Q(armed));
     sg13g2_and2_1 u_gate (.A(clk), .B(armed), .X(gclk));
 
-    // full windows since en
-    always_ff @(posedge gclk or negedge en)
+    // full windows since en, counted up to the mode's wait and then left unclocked
+    assign counting = windows < (mode_q ? FAST_WINDOWS : SLOW_WINDOWS);
+    sg13g2_dllrq_1 u_count_open (.D(counting), .GATE_N(gclk), .RESET_B(en), .Q(count_open));
+    sg13g2_and2_1 u_count_gate (.A(gclk), .B(count_open), .X(cclk));
+
+    always_ff @(posedge cclk or negedge en)
         if (!en)
             windows <= '0;
-        else if (windows != '1)
+        else
             windows <= windows + 5'd1;
 
     // decision and ready at the fall of clk, as the sampler holds
@@ -42,7 +49,7 @@ module rx_ctrl (
             ready <= 1'b0;
         end else begin
             dout  <= d;
-            ready <= windows >= (mode_q ? FAST_WINDOWS : SLOW_WINDOWS);
+            ready <= !counting;
         end
 
 endmodule

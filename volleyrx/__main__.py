@@ -57,16 +57,15 @@ def run_wake(arguments, argv):
 
 
 def run_offset(arguments, argv):
-    if not len(arguments.file) == len(arguments.names) == len(arguments.start):
-        raise ValueError("give one name and one start time for each record")
+    if len(arguments.file) != len(arguments.names):
+        raise ValueError("give one name for each search")
     found = []
-    for path, name, start in zip(arguments.file, arguments.names, arguments.start):
-        table = wrdata.read_table(path, "time")
-        time, clk, decision, vin = (wrdata.column(table, path, key)
-                                    for key in ("time", "v(clk)", arguments.decision, "vin"))
-        trip = decisions.trip_point(time, clk, decision, vin, arguments.vdd, arguments.latency,
-                                    start, arguments.at)
+    for path, name in zip(arguments.file, arguments.names):
+        table = wrdata.read_print(path, ("probes", "decisions"))
+        trip = decisions.search_trip(table["probes"], table["decisions"])
         value = OFFSET_FAIL if trip is None else trip * 1e3
+        print(f"{name}: probes " + " ".join(f"{probe * 1e3:.4g}/{decision:g}" for probe, decision
+                                            in zip(table["probes"], table["decisions"])))
         figure(name, value)
         found.append(value)
     figure(arguments.name, max(found, key=abs))
@@ -86,9 +85,28 @@ def run_noise(arguments, argv):
 
 
 def run_loop(arguments, argv):
-    value = loop.run(arguments.bench, arguments.header, arguments.netlist, arguments.top,
-                     arguments.dir)
-    figure("gain", value)
+    if not arguments.balance:
+        value = loop.run(arguments.bench, arguments.header, arguments.netlist, arguments.top,
+                         arguments.dir)
+        figure("gain", value)
+        return
+
+    results = loop.run_balanced(arguments.bench, arguments.header, arguments.netlist,
+                                arguments.top, arguments.dir, arguments.runs)
+    ratios = {}
+    for mode, (vid, trace, stages) in results.items():
+        name = loop.MODE_NAMES[mode]
+        steps = ", ".join(f"{vid * 1e3:.4g} mV gives {error * 1e3:.4g} mV" for vid, error in trace)
+        print(f"{name} mode: S2 balanced in {len(trace)} runs ({steps})")
+        ratios.update({(stage, name): sides for stage, sides in stages.items()})
+    products, worst, root = loop.loop_figures(ratios)
+    for (stage, name), (product, stage_root) in products.items():
+        sides = " and ".join(f"{value:.4g}" for value in ratios[stage, name])
+        print(f"{stage} in {name} mode: sides {sides}, product {product:.4g}, root {stage_root:.4g}")
+    for mode, (vid, trace, stages) in results.items():
+        figure(f"{loop.MODE_NAMES[mode]}_input_mv", vid * 1e3)
+    figure("product", worst)
+    figure("root", root)
 
 
 def run_model(arguments, argv):
@@ -193,15 +211,10 @@ def parser():
     command.add_argument("--name", required=True)
     command.set_defaults(run=run_wake)
 
-    command = commands.add_parser("offset", help="input at which the decisions change")
+    command = commands.add_parser("offset", help="input at which the decisions of a search change")
     command.add_argument("file", nargs="+")
     command.add_argument("--names", nargs="+", required=True)
-    command.add_argument("--vdd", type=positive, required=True)
-    command.add_argument("--start", type=float, nargs="+", required=True)
-    command.add_argument("--latency", type=at_least_one, default=2)
     command.add_argument("--name", default="input_mv")
-    command.add_argument("--decision", default="v(dout)")
-    command.add_argument("--at", choices=["rise", "fall"], default="rise")
     command.set_defaults(run=run_offset)
 
     command = commands.add_parser("noise", help="input-referred rms noise in a window")
@@ -216,6 +229,10 @@ def parser():
     command.add_argument("--netlist", required=True)
     command.add_argument("--top", required=True)
     command.add_argument("--dir", required=True)
+    command.add_argument("--balance", action="store_true",
+                         help="take the ratios at the input that balances S2 in each mode")
+    command.add_argument("--runs", type=at_least_one, default=10,
+                         help="simulations allowed for each mode's balancing search")
     command.set_defaults(run=run_loop)
 
     command = commands.add_parser("model", help="fit the real-number model and judge it")

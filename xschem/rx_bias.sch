@@ -123,14 +123,6 @@ spiceprefix=X
 C {lab_pin.sym} -20 -430 0 1 {name=p31 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} -20 -370 0 1 {name=p32 sig_type=std_logic lab=VSS}
 T {33u x 33u, 1.6 pF: 40 tail gates kick vbn under 5 mV} 50 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -20 -280 0 0 {name=C2
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {lab_pin.sym} -20 -310 0 1 {name=p33 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} -20 -250 0 1 {name=p34 sig_type=std_logic lab=VSS}
-T {vbn route to both stages} 50 -290 0 0 0.2 0.2 {}
 T {power-down} 500 -900 0 0 0.4 0.4 {}
 T {off devices use short L: the long lv nmos leaks more at ff, 85 C} 500 -860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -760 0 0 {name=M11

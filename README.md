@@ -85,14 +85,14 @@ eight runs shared the cores; the others were timed on their own unless the row s
 | `make typ MODE=fast` or `MODE=slow` | the whole chain at typical, with its decisions and errors | 10 min fast, 2 min 40 s slow (CI) |
 | `make corners` | the same at every corner, in parallel | 11 min fast, 3 min 20 s slow (CI) |
 | `make noise` | the .noise estimates of S1 in both windows, printed as estimates | 3 s |
-| `make layout` | the Magic script of the integrator, into build/layout | 1 s |
+| `make layout` | the Magic scripts of the integrator, the bias reference and the sampler, into build/layout | 40 s |
 | `make extract` | Magic and netgen through `signoff extract`, then the one-stage gain and the chain's gain and common mode at tt on the extracted integrator | 1 min 20 s (while CI faults ran) |
 | `make model` | the model bench at tt (fit, gain against the transistors, 3 million bits), then the error rate against amplitude into doc/model_ber.png | 7 min 40 s in a clean clone, venv and netlists included, while CI ran on the other cores |
 | `make logic` | the logic bench around the model and the reset test in Icarus | 1 s |
 | `make flow` | rx_ctrl through the stock OpenROAD flow, routed and timed at both corners, into build/flow | 50 s (CI, 2 cores) |
 | `make window` | the integration window at the slow corner, 1.08 V, -20 C | 1 min (while CI faults ran) |
 | `make crossings` | each block's shortest bench at the process and passive crossings, outside CI | 6 min 50 s on commit 976acd4, before the control logic; not timed since |
-| `make mismatch` | the loop bench over 30 mismatch samples at the slow and fast corners, outside CI | not timed |
+| `make mismatch` | the loop bench balanced at each sample's trip point over 30 mismatch samples at the slow and fast corners, and a second draw (seed 2) of the offset row at the fast corner, outside CI | not timed whole; the offset draw took about 45 min on 2 cores beside other runs |
 | `make test` | the tests of the measurement and fitting package | 35 s |
 | `make check` | everything that CI runs | 53 min to 56 min (`bash .ci/run`, commits 3c34ba7 and adc35c1) |
 
