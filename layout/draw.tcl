@@ -40,6 +40,68 @@ proc port_label {name layer x y} {
     label $name c $layer
 }
 
+# the track of a net in a zone, with x recorded so that the track spans its uses
+proc use {zone net x} {
+    if {![info exists ::track($zone,$net)]} {
+        error "zone $zone has no track for $net"
+    }
+    lappend ::uses($zone,$net) $x
+    return $::track($zone,$net)
+}
+
+# every zone's metal3 tracks, each spanning its uses
+proc draw_tracks {} {
+    foreach key [array names ::uses] {
+        lassign [split $key ,] zone net
+        set xs [lsort -real $::uses($key)]
+        set level $::track($key)
+        set middle [expr {([lindex $xs 0] + [lindex $xs end]) / 2}]
+        set half [expr {max(([lindex $xs end] - [lindex $xs 0]) / 2 + 0.25, 0.4)}]
+        rect m3 [expr {$middle - $half}] [expr {$level - 0.1}] [expr {$middle + $half}] \
+            [expr {$level + 0.1}]
+    }
+}
+
+# a metal4 riser joining one net's tracks in several zones, perhaps a via4 above them, and
+# perhaps reaching further levels
+set risers {}
+proc riser {net x zones {via4 {}} {reach {}}} {
+    set levels $reach
+    foreach zone $zones {
+        set level [use $zone $net $x]
+        square via3 $x $level 0.1
+        lappend levels $level
+    }
+    if {$via4 ne {}} {
+        square via4 $x $via4 0.1
+        lappend levels $via4
+    }
+    set low [expr {[tcl::mathfunc::min {*}$levels] - 0.15}]
+    set high [expr {[tcl::mathfunc::max {*}$levels] + 0.15}]
+    foreach other $::risers {
+        lassign $other other_net other_x other_low other_high
+        if {abs($other_x - $x) < 0.6 && $low < $other_high + 0.3 && $other_low < $high + 0.3} {
+            error "risers of $net and $other_net collide at x = $x"
+        }
+    }
+    lappend ::risers [list $net $x $low $high]
+    set ::extent [expr {max($::extent, abs($x) + 0.15)}]
+    rect m4 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
+}
+
+# a substrate tie strip across the block at the present height
+set ties {}
+proc tie_strip {} {
+    set ::y [expr {$::y + 0.3}]
+    lappend ::ties $::y
+    set ::y [expr {$::y + 0.7}]
+}
+
+# finger pitch, 0.32 um more than the cell (l + 0.68)
+proc slot {length} {
+    return [expr {$length + 1.0}]
+}
+
 # the top cell's GDS in build/layout, its generator cells in a folder of their own
 proc finish {cell} {
     select top cell

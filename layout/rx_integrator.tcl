@@ -193,13 +193,6 @@ proc zone {name nets} {
     set ::y [expr {$::y - $::pitch + $::margin}]
 }
 
-proc use {zone net x} {
-    if {![info exists ::track($zone,$net)]} {
-        error "zone $zone has no track for $net"
-    }
-    lappend ::uses($zone,$net) $x
-    return $::track($zone,$net)
-}
 
 # a row of fingers on slot centres with their bottoms at y
 # An up row has its gate contacts below and its strips above, and a down row the reverse.
@@ -258,45 +251,11 @@ proc wire_row {first gate_zone strip_zone {down {}}} {
     }
 }
 
-# a metal4 riser joining one net's tracks in several zones, and perhaps a via4 above them
-set risers {}
-proc riser {net x zones {via4 {}}} {
-    set levels {}
-    foreach zone $zones {
-        set level [use $zone $net $x]
-        square via3 $x $level 0.1
-        lappend levels $level
-    }
-    if {$via4 ne {}} {
-        square via4 $x $via4 0.1
-        lappend levels $via4
-    }
-    set low [expr {[tcl::mathfunc::min {*}$levels] - 0.15}]
-    set high [expr {[tcl::mathfunc::max {*}$levels] + 0.15}]
-    foreach other $::risers {
-        lassign $other other_net other_x other_low other_high
-        if {abs($other_x - $x) < 0.6 && $low < $other_high + 0.3 && $other_low < $high + 0.3} {
-            error "risers of $net and $other_net collide at x = $x"
-        }
-    }
-    lappend ::risers [list $net $x $low $high]
-    set ::extent [expr {max($::extent, abs($x) + 0.15)}]
-    rect m4 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
-}
 
-proc tie_strip {} {
-    set ::y [expr {$::y + 0.3}]
-    lappend ::ties $::y
-    set ::y [expr {$::y + 0.7}]
-}
-set ties {}
 
 # rows and zones from the bottom up
 
 # finger pitch, 0.32 um more than the cell (l + 0.68)
-proc slot {length} {
-    return [expr {$length + 1.0}]
-}
 set pair_slot [slot [expr {max($pair_l, $cross_l)}]]
 
 set tail_row [list MFB DUMMY_TAIL {*}[mirrored MTIF MTI MTXF MTX] DUMMY_TAIL MFBD]
@@ -446,14 +405,7 @@ foreach level [list [expr {$well_bottom + 0.4}] [expr {$well_top - 0.8}]] {
 }
 
 # tracks
-foreach key [array names uses] {
-    lassign [split $key ,] zone net
-    set xs [lsort -real $uses($key)]
-    set level $track($key)
-    set middle [expr {([lindex $xs 0] + [lindex $xs end]) / 2}]
-    set half [expr {max(([lindex $xs end] - [lindex $xs 0]) / 2 + 0.25, 0.4)}]
-    rect m3 [expr {$middle - $half}] [expr {$level - 0.1}] [expr {$middle + $half}] [expr {$level + 0.1}]
-}
+draw_tracks
 
 # ports
 foreach {net zone} {INP pair_gates INN pair_gates OUTP pmos_strips OUTN pmos_strips \

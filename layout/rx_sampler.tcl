@@ -75,13 +75,6 @@ proc zone {name groups} {
     set ::y [expr {$::y - $::pitch + $::margin}]
 }
 
-proc use {zone net x} {
-    if {![info exists ::track($zone,$net)]} {
-        error "zone $zone has no track for $net"
-    }
-    lappend ::uses($zone,$net) $x
-    return $::track($zone,$net)
-}
 
 # metal2 stubs, checked for room against every other net's
 set stubs {}
@@ -155,26 +148,6 @@ proc wire_row {first gate_zone strip_zone} {
     }
 }
 
-# a metal4 riser joining one net's tracks in several zones
-set risers {}
-proc riser {net x zones {reach {}}} {
-    set levels $reach
-    foreach zone $zones {
-        set level [use $zone $net $x]
-        square via3 $x $level 0.1
-        lappend levels $level
-    }
-    set low [expr {[tcl::mathfunc::min {*}$levels] - 0.15}]
-    set high [expr {[tcl::mathfunc::max {*}$levels] + 0.15}]
-    foreach other $::risers {
-        lassign $other other_net other_x other_low other_high
-        if {abs($other_x - $x) < 0.6 && $low < $other_high + 0.3 && $other_low < $high + 0.3} {
-            error "risers of $net and $other_net collide at x = $x"
-        }
-    }
-    lappend ::risers [list $net $x $low $high]
-    rect m4 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
-}
 
 # rows and zones from the bottom up
 
@@ -213,7 +186,7 @@ set top_edge $y
 riser CLK 0 {pair_gates gates}
 foreach side {-1 1} suffix {n p} {
     riser out$suffix [expr {$side * 1.2}] {core gates pmos_strips}
-    riser x$suffix [expr {$side * 3.0}] {core pmos_strips} $track(core,xn)
+    riser x$suffix [expr {$side * 3.0}] {core pmos_strips} {} $track(core,xn)
     riser out${suffix}_b [expr {$side * 4.2}] {core gates pmos_strips}
 }
 riser set_n -5.4 {core gates pmos_strips}
