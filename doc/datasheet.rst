@@ -143,7 +143,7 @@ Input
    The pads see CC1 (5 pF, cap_cmim) in series with S1's gates and RS to VCM1, about 459 fF a pin at
    16 MHz, so any DC level within the supply may be applied and only the difference is
    received. The lower -3 dB corner is at most 7.53 kHz from a 50 ohm source (row hpf_corner). The
-   chain is benched at 6 mV to 10 mV peak differential, and the offset staircase runs to 9 mV;
+   chain is benched at 6 mV to 10 mV peak differential, and the offset search probes up to 12 mV;
    larger inputs have not been simulated. Long runs of equal bits shift the input through the
    coupling's high-pass (see Model).
 
@@ -170,6 +170,49 @@ Supply current
    * - enabled, 4 Mb/s
      - 11.8 uA
      - tt, alternating 10 mV bits (row supply_slow, at most 60 uA)
+
+The split by block comes from the bench supply_split, the supply bench's chain with each block on
+a supply source of its own (``signoff sim signoff/volley_rx.toml supply_split --corner tt``, run on
+the work tree that became commit f001ca1, at a point where the integrator was extracted and the
+sampler and bias were still on their schematics). Its totals equal the supply
+rows of the same run (46.46 uA and 11.21 uA).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - 32 Mb/s (uA)
+     - 4 Mb/s (uA)
+   * - rx_clkgen, the clock phases
+     - 15.58
+     - 1.95
+   * - S2, rx_integrator
+     - 8.45
+     - 2.13
+   * - S1, rx_integrator
+     - 8.02
+     - 2.04
+   * - rx_ctrl, the control logic
+     - 7.93
+     - 0.51
+   * - rx_bias
+     - 3.99
+     - 3.99
+   * - rx_sampler
+     - 2.22
+     - 0.30
+   * - rx_input_bias, the divider chain
+     - 0.26
+     - 0.30
+   * - rx_couple
+     - 0.00
+     - 0.00
+   * - total
+     - 46.46
+     - 11.21
+
+rx_ctrl's window counter is clocked only until READY, and the decision and READY flops and the
+clock gates are clocked every period.
 
 Blocks
 ------
@@ -712,6 +755,50 @@ extracted integrator adds a systematic offset of about 0.2 mV at the input at 32
 wiring: at tt the gain bench reads S2's differential output as +37.9 mV and -19.0 mV for bits
 of +0.5 mV and -0.5 mV (the model bench's transistor gain run at tt in the same CI run).
 
+Figures since that run
+~~~~~~~~~~~~~~~~~~~~~~
+
+The table above was made before the sampler and the bias reference were drawn. With the
+integrator, the sampler and the bias reference extracted, ``signoff sim signoff/volley_rx.toml``
+on the work tree of commit f001ca1 gave these figures at the slow corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Where
+   * - gain_fast
+     - 27.96 dB
+     - slow, 1.08 V, -20 C
+   * - gain_slow
+     - 31.80 dB
+     - slow, 1.08 V, 85 C
+   * - cm_fast, cm_slow
+     - 0.876 V, 0.856 V
+     - slow, 1.08 V, 85 C
+   * - chain_fast
+     - 0 errors
+     - slow
+   * - wake_fast, wake_slow
+     - 765.7 ns, 875.1 ns
+     - slow
+   * - startup
+     - 132.5 ns
+     - slow (108.5 ns at fast)
+
+The offset bench is a binary search of seven probes over +-12 mV in one transient, each probe held
+for two bits, so the trip point is resolved to 0.19 mV. Without mismatch the trip point is
+-0.09 mV at 32 Mb/s at every corner and -0.28 mV, +0.28 mV and +0.28 mV at 4 Mb/s at the slow,
+typical and fast corners (rows offset_systematic_fast and offset_systematic_slow, within +-0.5 mV;
+bias and sampler on their schematics). A second draw of 30 samples at the fast corner (seed 2,
+``make mismatch``, bias and sampler on their schematics) gave a sigma of 1.42 mV at 32 Mb/s,
+1.77 mV at 4 Mb/s and 1.89 mV for the worse mode of each sample, against 2.489 mV on the locked
+draw. On mismatch sample 1 at tt the search gave -0.47 mV and -2.72 mV where the staircase had
+given -0.375 mV and -2.625 mV in steps of 0.75 mV. At 4 Mb/s each probe is held for 500 ns, and
+the input coupling's 24 us time constant lets a 6 mV probe droop by about 0.12 mV, which limits
+the search's accuracy there to about that.
+
 Crossings
 ---------
 
@@ -1010,14 +1097,23 @@ rx_ctrl's flop input, because the gate netlist more than doubles the cost of eve
        in the netlist of the run and writes the probes.
    * - offset
      - fast_mv, slow_mv, input_mv
-     - A staircase from -9 mV to +9 mV in 0.75 mV steps, one step a bit, in both modes with the
-       same mismatch draw; each decision is read on the sampler's output Q at the clock fall,
-       where rx_ctrl captures it; the midpoint of the two levels at which the decisions change,
-       and the one of larger magnitude as input_mv. 99 when the decisions do not change once.
+     - A binary search of seven probes over +-12 mV in one transient, each probe held for two
+       bits, in both modes with the same mismatch draw. Each decision is read on the sampler's
+       output Q at the clock fall, where rx_ctrl captures it. The figure is the midpoint between
+       the highest probe decided 0 and the lowest decided 1, and input_mv is the mode of larger
+       magnitude. 99 when the search never saw both decisions or a decision was undecided.
    * - noise
      - input_uv, slow_uv
      - .noise on S1 held at mid-window, weighted by the S1 window of each mode (14.1 ns and
        123.5 ns); both are estimates, and only input_uv (32 Mb/s) has a row.
+   * - loop_balanced
+     - root, product, fast_input_mv, slow_input_mv
+     - The loop bench after a search, in each mode, for the input that sets S2's cascode
+       sources equal at mid-window; the two sides' ratios multiplied, and the square root of
+       that, worst over both stages and modes. The record of ``make mismatch`` (sweep/mismatch.toml).
+   * - supply_split
+     - fast_*_ua, slow_*_ua
+     - The supply bench's chain with each block on a supply source of its own; no row.
    * - wake
      - fast_ns, slow_ns
      - The whole macro, EN raised 0.5 ns after a clock rise and about 0.6 ns ahead of one, the

@@ -264,7 +264,8 @@ Findings
      - Rows offset_systematic_fast and offset_systematic_slow; tests/test_offset.py.
    * - 27
      - rx_ctrl's window counter kept its clock after READY, although it had stopped counting.
-     - 0.6 uA of the 47 uA at 32 Mb/s.
+     - Current drawn for nothing: rx_ctrl took 8.5 uA of the macro's 47.0 uA at 32 Mb/s at tt
+       (supply deck with rx_ctrl on a supply of its own); 7.93 uA with the counter unclocked.
      - The counter counts up to the mode's wait and is then left unclocked by a second clock
        gate (a latch open while the gated clock is low, and an AND), and READY is taken from
        the same compare. The netlist has 27 cells where it had 31.

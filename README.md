@@ -61,10 +61,26 @@ rows from OpenROAD. Open items are listed in signoff/pending.
 | cross-pair tail voltage at the end of the window, worst stage and mode | at least 0.1 V | 0.11606 V | slow temp=-20 vdd=1.08 | met on the schematic |
 | lower -3 dB frequency of the input coupling from a 50 ohm source | at most 10 kHz | 7.5346 kHz | fast temp=-20 | met on the schematic |
 
-The drawn integrator has a configuration of its own, `signoff/rx_integrator.toml`: zero DRC
-errors in the kit's KLayout deck, an LVS match of 31 devices and 13 ports, 4895 um2, and a
-one-stage gain of at least 11.50 dB at 32 Mb/s (at least 10 dB) at the slow corner, 1.08 V,
--20 C on the extracted netlist (same CI run).
+The table above comes from the CI run of commit adc35c1, when only the integrator was drawn.
+Since then the sampler and the bias reference are drawn too, and the chain simulates all three
+extracted. Runs of `signoff sim signoff/volley_rx.toml` on the work tree of commit f001ca1 with
+all three extracted gave, at the slow corner: gain 27.96 dB at 32 Mb/s (1.08 V, -20 C) and
+31.80 dB at 4 Mb/s (1.08 V, 85 C), the S2 common mode at least 0.876 V, chain_fast without error,
+wake 765.7 ns and 875.1 ns, and start-up 132.5 ns. The offset bench is now a binary search
+that resolves 0.19 mV. The new rows offset_systematic_fast and offset_systematic_slow, for the
+trip point of the chain without mismatch, gave -0.09 mV at 32 Mb/s and -0.28 mV to +0.28 mV at 4 Mb/s at
+the three corners (bias and sampler on their schematics). The bias reference and the sampler were extracted only in the
+gain, chain, wake and start-up runs above.
+
+Each drawn block has a configuration of its own, of kind analog, with the three corners. Each
+checks zero DRC errors in the kit's KLayout deck, an LVS match, and one row on the extracted
+block. All three ended SIGNOFF PASS in the clean-clone run of commit f001ca1 (`bash .ci/run`).
+
+| Configuration | Row on the block alone | Worst |
+|---|---|---|
+| `signoff/rx_integrator.toml` | one-stage gain at 32 Mb/s, at least 10 dB | 11.50 dB at the slow corner, 1.08 V, -20 C (CI run of commit adc35c1) |
+| `signoff/rx_sampler.toml` | clock rise to a settled decision at +-1 mV, at most 15 ns | 3.16 ns at the slow corner, 1.08 V, -20 C |
+| `signoff/rx_bias.toml` | start-up to within 5 % after EN and after a supply ramp, at most 150 ns | 134.5 ns at the slow corner, 1.08 V, 85 C |
 
 ## Use
 
@@ -73,18 +89,22 @@ make typ MODE=fast     # 127-bit PRBS7 at 32 Mb/s at typical: decisions and erro
 make check             # netlists, stimuli, layout, tests, and signoff run on every configuration
 ```
 
-CI takes 53 to 56 minutes on 8 cores, over its aim of 30 minutes: the 90 offset samples take 61 %
-of the run time of the spec rows (9211 of 14978 s of benches), and the benches of the whole macro
-carry the 390 devices of rx_ctrl's gate netlist, which more than doubles the cost of each of their
-time steps. Times are wall-clock on 8 cores. Those marked CI are the bench times of the CI run above, where
-eight runs shared the cores; the others were timed on their own unless the row says otherwise.
+CI took 53 to 56 minutes on 8 cores before this work, over its aim of 30 minutes. The 90 offset
+samples took 61 % of the bench time of the spec rows then (9211 of 14978 s). The binary search
+now simulates about 55 % of the staircase's time a sample (3.9 us against 7.1 us at 4 Mb/s,
+0.83 us against 1.23 us at 32 Mb/s). The clean-clone run of commit f001ca1 had not finished
+when these figures were written. Its first 37 minutes covered `make typ MODE=slow` (errors = 0),
+the 201 tests, the three block configurations (each SIGNOFF PASS) and the gain and offset
+benches of signoff/volley_rx.toml, and its total time is not known here. Times are wall-clock on
+8 cores. Those marked CI are the bench times of the CI run of commit adc35c1, where eight runs
+shared the cores. The others were timed on their own unless the row says otherwise.
 
 | Target | What it runs | Time |
 |---|---|---|
 | `make netlists` | the xschem netlists, and rx_ctrl synthesized by the stock flow and written as SPICE | 7 s |
 | `make typ MODE=fast` or `MODE=slow` | the whole chain at typical, with its decisions and errors | 10 min fast, 2 min 40 s slow (CI) |
 | `make corners` | the same at every corner, in parallel | 11 min fast, 3 min 20 s slow (CI) |
-| `make noise` | the .noise estimates of S1 in both windows, printed as estimates | 3 s |
+| `make noise` | the .noise estimates of S1 in both windows, printed as estimates | 3 s once built; 55 s in a fresh clone, netlists, layouts and venv included |
 | `make layout` | the Magic scripts of the integrator, the bias reference and the sampler, into build/layout | 40 s |
 | `make extract` | Magic and netgen through `signoff extract`, then the one-stage gain and the chain's gain and common mode at tt on the extracted integrator | 1 min 20 s (while CI faults ran) |
 | `make model` | the model bench at tt (fit, gain against the transistors, 3 million bits), then the error rate against amplitude into doc/model_ber.png | 7 min 40 s in a clean clone, venv and netlists included, while CI ran on the other cores |
@@ -94,7 +114,7 @@ eight runs shared the cores; the others were timed on their own unless the row s
 | `make crossings` | each block's shortest bench at the process and passive crossings, outside CI | 6 min 50 s on commit 976acd4, before the control logic; not timed since |
 | `make mismatch` | the loop bench balanced at each sample's trip point over 30 mismatch samples at the slow and fast corners, and a second draw (seed 2) of the offset row at the fast corner, outside CI | not timed whole; the offset draw took about 45 min on 2 cores beside other runs |
 | `make test` | the tests of the measurement and fitting package | 35 s |
-| `make check` | everything that CI runs | 53 min to 56 min (`bash .ci/run`, commits 3c34ba7 and adc35c1) |
+| `make check` | everything that CI runs but `make typ MODE=slow` | 53 min to 56 min (`bash .ci/run`, commits 3c34ba7 and adc35c1, before the sampler and bias were drawn); not known for commit f001ca1 |
 
 The project needs `signoff`, the sign-off command installed on this machine, together with
 ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts
