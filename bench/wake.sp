@@ -14,9 +14,6 @@ volley_rx wake-up
 * on picoampere currents; at the defaults a start-up fault run at the slow corner stalled at the
 * input MIM with a timestep too small
 .option abstol=1e-13 vntol=1e-7
-* 100 Gohm from every node, ten times the configuration's rshunt, because the operating point
-* with the extracted sampler and rx_ctrl failed through gmin and source stepping at the slow corner
-.option rshunt=1e11
 
 .param per=31.25n mode=1 phase=0.5n
 .param ten={2*per + phase}

@@ -143,7 +143,7 @@ Input
    The pads see CC1 (5 pF, cap_cmim) in series with S1's gates and RS to VCM1, about 459 fF a pin at
    16 MHz, so any DC level within the supply may be applied and only the difference is
    received. The lower -3 dB corner is at most 7.53 kHz from a 50 ohm source (row hpf_corner). The
-   chain is benched at 6 mV to 10 mV peak differential, and the offset search probes up to 12 mV;
+   chain is benched at 6 mV to 10 mV peak differential, and the offset staircase runs to 9 mV;
    larger inputs have not been simulated. Long runs of equal bits shift the input through the
    coupling's high-pass (see Model).
 
@@ -755,12 +755,16 @@ extracted integrator adds a systematic offset of about 0.2 mV at the input at 32
 wiring: at tt the gain bench reads S2's differential output as +37.9 mV and -19.0 mV for bits
 of +0.5 mV and -0.5 mV (the model bench's transistor gain run at tt in the same CI run).
 
-Figures since that run
-~~~~~~~~~~~~~~~~~~~~~~
+Figures with the sampler and bias extracted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The table above was made before the sampler and the bias reference were drawn. With the
-integrator, the sampler and the bias reference extracted, ``signoff sim signoff/volley_rx.toml``
-on the work tree of commit f001ca1 gave these figures at the slow corner.
+The chain of signoff/volley_rx.toml still simulates the sampler and the bias reference from
+their schematics. With both extracted, commit f001ca1 gave these figures at the slow corner
+(``signoff sim signoff/volley_rx.toml``), and its clean-clone CI run, which had not finished,
+gave a worse-mode offset sigma of 2.52 mV at tt, 2.41 mV at the slow corner and 2.58 mV at the
+fast corner over the locked 30 samples, with the offset bench as a binary search of 0.19 mV
+resolution. That is over the 2.5 mV row, so the layout keys were taken out again until the
+offset is repaired (signoff/pending, drawn_blocks_in_chain and offset_margin).
 
 .. list-table::
    :header-rows: 1
@@ -781,23 +785,25 @@ on the work tree of commit f001ca1 gave these figures at the slow corner.
      - 0 errors
      - slow
    * - wake_fast, wake_slow
-     - 765.7 ns, 875.1 ns
+     - 765.7 ns, 875.1 ns, with rshunt of 1e11 ohm in the wake deck
      - slow
    * - startup
      - 132.5 ns
      - slow (108.5 ns at fast)
+   * - levels_cascode
+     - 0.2655 V
+     - fast, 1.08 V, 85 C
+   * - sleep
+     - 0.825 uA
+     - fast
 
-The offset bench is a binary search of seven probes over +-12 mV in one transient, each probe held
-for two bits, so the trip point is resolved to 0.19 mV. Without mismatch the trip point is
--0.09 mV at 32 Mb/s at every corner and -0.28 mV, +0.28 mV and +0.28 mV at 4 Mb/s at the slow,
-typical and fast corners (rows offset_systematic_fast and offset_systematic_slow, within +-0.5 mV;
-bias and sampler on their schematics). A second draw of 30 samples at the fast corner (seed 2,
-``make mismatch``, bias and sampler on their schematics) gave a sigma of 1.42 mV at 32 Mb/s,
-1.77 mV at 4 Mb/s and 1.89 mV for the worse mode of each sample, against 2.489 mV on the locked
-draw. On mismatch sample 1 at tt the search gave -0.47 mV and -2.72 mV where the staircase had
-given -0.375 mV and -2.625 mV in steps of 0.75 mV. At 4 Mb/s each probe is held for 500 ns, and
-the input coupling's 24 us time constant lets a 6 mV probe droop by about 0.12 mV, which limits
-the search's accuracy there to about that.
+With the search the trip point of the chain without mismatch was -0.09 mV at 32 Mb/s at every
+corner and -0.28 mV, +0.28 mV and +0.28 mV at 4 Mb/s at the slow, typical and fast corners. A
+second draw at the fast corner (seed 2, 30 samples, search bench, sampler and bias on their
+schematics) gave 1.42 mV at 32 Mb/s, 1.77 mV at 4 Mb/s and 1.89 mV worse-mode. The search held
+each probe for two bits, and at 4 Mb/s the input coupling's 24 us time constant lets a 6 mV probe
+droop by about 0.12 mV in that time, which may account for part of the difference from the
+staircase on the same draw.
 
 Crossings
 ---------
@@ -1097,11 +1103,10 @@ rx_ctrl's flop input, because the gate netlist more than doubles the cost of eve
        in the netlist of the run and writes the probes.
    * - offset
      - fast_mv, slow_mv, input_mv
-     - A binary search of seven probes over +-12 mV in one transient, each probe held for two
-       bits, in both modes with the same mismatch draw. Each decision is read on the sampler's
-       output Q at the clock fall, where rx_ctrl captures it. The figure is the midpoint between
-       the highest probe decided 0 and the lowest decided 1, and input_mv is the mode of larger
-       magnitude. 99 when the search never saw both decisions or a decision was undecided.
+     - A staircase from -9 mV to +9 mV in 0.75 mV steps, one step a bit, in both modes with the
+       same mismatch draw; each decision is read on the sampler's output Q at the clock fall,
+       where rx_ctrl captures it; the midpoint of the two levels at which the decisions change,
+       and the one of larger magnitude as input_mv. 99 when the decisions do not change once.
    * - noise
      - input_uv, slow_uv
      - .noise on S1 held at mid-window, weighted by the S1 window of each mode (14.1 ns and

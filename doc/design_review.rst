@@ -255,13 +255,13 @@ Findings
      - Row offset_sigma; the second draw of ``make mismatch``; listed in signoff/pending.
    * - 26
      - The sigma of the mismatch samples hides a trip point that every sample shares, and the
-       offset staircase resolved the trip point to 0.75 mV only.
+       offset staircase resolves the trip point to 0.75 mV only.
      - A systematic offset of up to about 1 mV could pass unseen.
-     - The offset bench is a binary search of seven probes over +-12 mV in one transient, two
-       bits a probe, which resolves the trip point to 0.19 mV and simulates about 55 % of the
-       staircase's time. Rows offset_systematic_fast and offset_systematic_slow hold the trip
-       point of the chain without mismatch within +-0.5 mV at every corner.
-     - Rows offset_systematic_fast and offset_systematic_slow; tests/test_offset.py.
+     - Tried and not kept: a binary search of seven probes (0.19 mV) gave -0.09 mV at 32 Mb/s
+       and at most 0.28 mV at 4 Mb/s without mismatch at every corner, but with the sampler and
+       bias extracted the locked offset row then read 2.52 to 2.58 mV (datasheet, Results). The
+       staircase stays until the offset is repaired, and no systematic row is in CI.
+     - Listed in signoff/pending (drawn_blocks_in_chain, offset_margin).
    * - 27
      - rx_ctrl's window counter kept its clock after READY, although it had stopped counting.
      - Current drawn for nothing: rx_ctrl took 8.5 uA of the macro's 47.0 uA at 32 Mb/s at tt

@@ -334,5 +334,17 @@ With the extracted sampler and bias in the macro, the wake bench's operating poi
 corner failed through gmin stepping, source stepping and the transient operating point, at the
 bench's tolerances (abstol 1e-13, vntol 1e-7) and at ngspice's defaults alike, while it
 converged with the sampler on its schematic. More gmin and source steps, or a larger gmin, did
-not help. The wake deck sets rshunt to 1e11 ohm, ten times the configuration's, which
-converged; the wake rows at the slow corner then gave 765.7 ns and 875.1 ns.
+not help. An rshunt of 1e11 ohm in the wake deck, ten times the configuration's, converged at
+every corner, and the wake rows at the slow corner then gave 765.7 ns and 875.1 ns. The chain
+now simulates the sampler's schematic again (next note), and the deck is back at the
+configuration's rshunt.
+
+Offset row over its limit with the search and the drawn blocks
+--------------------------------------------------------------
+With the sampler and the bias reference extracted in the chain and the offset bench changed to
+a binary search, the locked offset row read a worse-mode sigma of 2.52 mV at tt and 2.58 mV at
+the fast corner over its 30 samples (sample logs of the clean-clone CI run of commit f001ca1),
+against 2.5 mV and 2.489 mV before. The two changes were not run apart, so their shares are
+not known. The row had 0.4 % of margin, and the chain went back to the staircase and to the
+sampler and bias schematics, the configuration of the last passing CI run, until the offset is
+repaired.

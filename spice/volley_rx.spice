@@ -20,7 +20,9 @@ xsa VDD VSS S2P S2N SCLK Q QN EN rx_sampler
 
 * wiring between blocks
 xwq Q VSS cparasitic C=5f
-xwvbn VBN VSS cparasitic C=20f
+* vbn: 20 fF of route to both stages and 20 fF inside rx_bias, which its schematic no longer
+* carries because its layout is drawn
+xwvbn VBN VSS cparasitic C=40f
 xwvcas VCAS VSS cparasitic C=20f
 xwvcm2 VCM2 VSS cparasitic C=10f
 

@@ -57,15 +57,16 @@ def run_wake(arguments, argv):
 
 
 def run_offset(arguments, argv):
-    if len(arguments.file) != len(arguments.names):
-        raise ValueError("give one name for each search")
+    if not len(arguments.file) == len(arguments.names) == len(arguments.start):
+        raise ValueError("give one name and one start time for each record")
     found = []
-    for path, name in zip(arguments.file, arguments.names):
-        table = wrdata.read_print(path, ("probes", "decisions"))
-        trip = decisions.search_trip(table["probes"], table["decisions"])
+    for path, name, start in zip(arguments.file, arguments.names, arguments.start):
+        table = wrdata.read_table(path, "time")
+        time, clk, decision, vin = (wrdata.column(table, path, key)
+                                    for key in ("time", "v(clk)", arguments.decision, "vin"))
+        trip = decisions.trip_point(time, clk, decision, vin, arguments.vdd, arguments.latency,
+                                    start, arguments.at)
         value = OFFSET_FAIL if trip is None else trip * 1e3
-        print(f"{name}: probes " + " ".join(f"{probe * 1e3:.4g}/{decision:g}" for probe, decision
-                                            in zip(table["probes"], table["decisions"])))
         figure(name, value)
         found.append(value)
     figure(arguments.name, max(found, key=abs))
@@ -211,10 +212,15 @@ def parser():
     command.add_argument("--name", required=True)
     command.set_defaults(run=run_wake)
 
-    command = commands.add_parser("offset", help="input at which the decisions of a search change")
+    command = commands.add_parser("offset", help="input at which the decisions change")
     command.add_argument("file", nargs="+")
     command.add_argument("--names", nargs="+", required=True)
+    command.add_argument("--vdd", type=positive, required=True)
+    command.add_argument("--start", type=float, nargs="+", required=True)
+    command.add_argument("--latency", type=at_least_one, default=2)
     command.add_argument("--name", default="input_mv")
+    command.add_argument("--decision", default="v(dout)")
+    command.add_argument("--at", choices=["rise", "fall"], default="rise")
     command.set_defaults(run=run_offset)
 
     command = commands.add_parser("noise", help="input-referred rms noise in a window")

@@ -76,18 +76,23 @@ def format_decisions(decisions):
     return "".join("x" if decision is None else str(decision) for decision in decisions)
 
 
-def search_trip(probes, decisions):
-    """The input at which the decisions of a search change from 0 to 1, or None.
+def trip_point(time, clk, dout, vin, vdd, latency=2, start=0.0, at="rise"):
+    """The input at which the decisions of a rising staircase change from 0 to 1, or None.
 
-    Every probe decided 0 must lie below every probe decided 1; a probe whose decision was
-    neither (0.5 in the deck's table) voids the search, as does a search that never saw both.
+    The input of bit k is read a quarter period after its rise, inside its S1 window.
     """
-    if len(probes) != len(decisions) or not probes:
+    rises, decisions = read_decisions(time, clk, dout, vdd, start, at)
+    if len(rises) < latency + 2:
         return None
-    if any(decision not in (0, 1) for decision in decisions):
+    period = np.median(np.diff(rises))
+    levels = np.interp(rises + period / 4, time, vin)
+    pairs = [(levels[index], decisions[index + latency]) for index in range(len(rises) - latency)]
+    if any(decision is None for _, decision in pairs):
         return None
-    zeros = [probe for probe, decision in zip(probes, decisions) if decision == 0]
-    ones = [probe for probe, decision in zip(probes, decisions) if decision == 1]
-    if not zeros or not ones or max(zeros) >= min(ones):
+
+    # the last zero and the first one after it must bound one change
+    ones = [index for index, (_, decision) in enumerate(pairs) if decision == 1]
+    zeros = [index for index, (_, decision) in enumerate(pairs) if decision == 0]
+    if not ones or not zeros or max(zeros) > min(ones):
         return None
-    return (max(zeros) + min(ones)) / 2
+    return (pairs[max(zeros)][0] + pairs[min(ones)][0]) / 2

@@ -62,15 +62,11 @@ rows from OpenROAD. Open items are listed in signoff/pending.
 | lower -3 dB frequency of the input coupling from a 50 ohm source | at most 10 kHz | 7.5346 kHz | fast temp=-20 | met on the schematic |
 
 The table above comes from the CI run of commit adc35c1, when only the integrator was drawn.
-Since then the sampler and the bias reference are drawn too, and the chain simulates all three
-extracted. Runs of `signoff sim signoff/volley_rx.toml` on the work tree of commit f001ca1 with
-all three extracted gave, at the slow corner: gain 27.96 dB at 32 Mb/s (1.08 V, -20 C) and
-31.80 dB at 4 Mb/s (1.08 V, 85 C), the S2 common mode at least 0.876 V, chain_fast without error,
-wake 765.7 ns and 875.1 ns, and start-up 132.5 ns. The offset bench is now a binary search
-that resolves 0.19 mV. The new rows offset_systematic_fast and offset_systematic_slow, for the
-trip point of the chain without mismatch, gave -0.09 mV at 32 Mb/s and -0.28 mV to +0.28 mV at 4 Mb/s at
-the three corners (bias and sampler on their schematics). The bias reference and the sampler were extracted only in the
-gain, chain, wake and start-up runs above.
+The sampler and the bias reference are now drawn and signed off on their own, but the chain
+still simulates them from their schematics. With both extracted and the offset bench as a
+binary search (commit f001ca1), the offset row read 2.52 mV to 2.58 mV against its 2.5 mV
+limit, so they wait on the offset repair (signoff/pending). The other rows run on that commit
+held (datasheet, Results).
 
 Each drawn block has a configuration of its own, of kind analog, with the three corners. Each
 checks zero DRC errors in the kit's KLayout deck, an LVS match, and one row on the extracted
@@ -89,15 +85,11 @@ make typ MODE=fast     # 127-bit PRBS7 at 32 Mb/s at typical: decisions and erro
 make check             # netlists, stimuli, layout, tests, and signoff run on every configuration
 ```
 
-CI took 53 to 56 minutes on 8 cores before this work, over its aim of 30 minutes. The 90 offset
-samples took 61 % of the bench time of the spec rows then (9211 of 14978 s). The binary search
-now simulates about 55 % of the staircase's time a sample (3.9 us against 7.1 us at 4 Mb/s,
-0.83 us against 1.23 us at 32 Mb/s). The clean-clone run of commit f001ca1 had not finished
-when these figures were written. Its first 37 minutes covered `make typ MODE=slow` (errors = 0),
-the 201 tests, the three block configurations (each SIGNOFF PASS) and the gain and offset
-benches of signoff/volley_rx.toml, and its total time is not known here. Times are wall-clock on
-8 cores. Those marked CI are the bench times of the CI run of commit adc35c1, where eight runs
-shared the cores. The others were timed on their own unless the row says otherwise.
+CI took 53 to 56 minutes on 8 cores in the runs of commits 3c34ba7 and adc35c1, over its aim of 30
+minutes, and the 90 offset samples took 61 % of the bench time of the spec rows (9211 of 14978
+s). The present commit was not run in CI before it was written. Times are wall-clock on 8 cores.
+Those marked CI are the bench times of the CI run of commit adc35c1, where eight runs shared the
+cores. The others were timed on their own unless the row says otherwise.
 
 | Target | What it runs | Time |
 |---|---|---|
@@ -112,9 +104,9 @@ shared the cores. The others were timed on their own unless the row says otherwi
 | `make flow` | rx_ctrl through the stock OpenROAD flow, routed and timed at both corners, into build/flow | 50 s (CI, 2 cores) |
 | `make window` | the integration window at the slow corner, 1.08 V, -20 C | 1 min (while CI faults ran) |
 | `make crossings` | each block's shortest bench at the process and passive crossings, outside CI | 6 min 50 s on commit 976acd4, before the control logic; not timed since |
-| `make mismatch` | the loop bench balanced at each sample's trip point over 30 mismatch samples at the slow and fast corners, and a second draw (seed 2) of the offset row at the fast corner, outside CI | not timed whole; the offset draw took about 45 min on 2 cores beside other runs |
+| `make mismatch` | the loop bench balanced at each sample's trip point over 30 mismatch samples at the slow and fast corners, and a second draw (seed 2) of the offset row at the fast corner, outside CI | not timed whole |
 | `make test` | the tests of the measurement and fitting package | 35 s |
-| `make check` | everything that CI runs but `make typ MODE=slow` | 53 min to 56 min (`bash .ci/run`, commits 3c34ba7 and adc35c1, before the sampler and bias were drawn); not known for commit f001ca1 |
+| `make check` | everything that CI runs but `make typ MODE=slow` | 53 min to 56 min (`bash .ci/run`, commits 3c34ba7 and adc35c1) |
 
 The project needs `signoff`, the sign-off command installed on this machine, together with
 ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts
