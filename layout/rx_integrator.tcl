@@ -390,19 +390,7 @@ foreach zone {tail_gates tail_strips pair_gates pmos_strips} {
 }
 
 # well and its ring, VDD
-rect nwell -$well_x $well_bottom $well_x $well_top
-set ring_in [expr {$well_x - 0.6}]
-foreach side {-1 1} {
-    set x [expr {$side * $ring_in}]
-    rect nsc [expr {$x - 0.2}] [expr {$well_bottom + 0.4}] [expr {$x + 0.2}] [expr {$well_top - 0.4}]
-    set via_x [expr {$side * ($ring_in + 0.7)}]
-    set level [use pmos_strips VDD $via_x]
-    rect m1 [expr {$x + $side * 0.2}] [expr {$level - 0.2}] $via_x [expr {$level + 0.2}]
-    stack $via_x $level
-}
-foreach level [list [expr {$well_bottom + 0.4}] [expr {$well_top - 0.8}]] {
-    rect nsc -$ring_in $level $ring_in [expr {$level + 0.4}]
-}
+set ring_in [well_ring $well_x $well_bottom $well_top]
 
 # tracks
 draw_tracks
