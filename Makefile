@@ -2,6 +2,7 @@ MODE ?= fast
 PYTHON ?= python3
 CONFIG := signoff/volley_rx.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCK_CONFIGS := $(sort $(filter-out $(CONFIG),$(CONFIGS)))
 BLOCKS := rx_input_bias rx_integrator rx_couple rx_sampler rx_clkgen rx_bias
 DRAWN := rx_integrator rx_bias rx_sampler
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
@@ -79,8 +80,13 @@ flow:
 test: | $(VENV)/bin/python
 	python3 -m pytest -q -p no:cacheprovider tests
 
+# the drawn blocks' configurations on two cores beside the macro's, whose benches take the rest
 check: netlists stimuli layout test
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@( status=0; for config in $(BLOCK_CONFIGS); do echo "signoff run $$config"; \
+	  signoff run $$config -j 2 || status=1; done; exit $$status ) > build/check_blocks.log 2>&1 & \
+	blocks=$$!; echo "signoff run $(CONFIG)"; signoff run $(CONFIG); status=$$?; \
+	wait $$blocks; blocks_status=$$?; cat build/check_blocks.log; \
+	test $$status -eq 0 && test $$blocks_status -eq 0
 
 layout: $(LAYOUTS)
 

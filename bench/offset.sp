@@ -2,12 +2,15 @@ volley_rx input-referred offset
 * a rising staircase from -9 to +9 mV in 0.75 mV steps, one step a bit, in both modes
 * with the same mismatch draw; the offset is the input at which the decisions change. Each
 * decision is read at the sampler's output Q at the clock fall, where rx_ctrl captures it.
+* A staircase rather than a search, because S1 keeps about 9 % of the previous bit's input
+* in its next window, and a step of one level keeps that share alike for every sample. The
+* run stops once the decisions have changed.
 
 .include $ROOT/spice/volley_rx.spice
 
 .param per=31.25n mode=1
 .param tclk0={ceil(400n/per)*per} first=-9m step=0.75m edge=1n
-.csparam per={per} tclk0={tclk0}
+.csparam per={per} tclk0={tclk0} vdd_cs={vdd}
 
 vdd vdd 0 {vdd}
 ven en 0 pwl(0 0 5n 0 5.5n {vdd})
@@ -58,22 +61,61 @@ xloadq q_b q vdd 0 sg13g2_inv_1
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(q) v(stim_p) v(stim_n)
+let mode_step = 0.5n
+let pass = 0
 
-let tstop = tclk0 + 26.5*per
-tran 0.5n $&tstop
-let vin = v(stim_p) - v(stim_n)
-wrdata offset_fast.txt v(clk) v(q) vin
+while pass < 2
+  if pass = 1
+    alterparam per=250n
+    alterparam mode=0
+    reset
+    * 1 ns steps: one mismatch sample stalled at rxp with a timestep too small at 2 ns
+    let mode_step = 1n
+  end
+  save v(clk) v(q) v(stim_p) v(stim_n)
 
-alterparam per=250n
-alterparam mode=0
-reset
-save v(clk) v(q) v(stim_p) v(stim_n)
-let tstop = tclk0 + 26.5*per
-* 1 ns steps: one mismatch sample stalled at rxp with a timestep too small at 2 ns
-tran 1n $&tstop
-let vin = v(stim_p) - v(stim_n)
-wrdata offset_slow.txt v(clk) v(q) vin
+  * the decision on step k is read at the fall that follows the next rise, and the run stops
+  * once three steps in a row above a zero have decided 1
+  let step = 0
+  let zeros = 0
+  let ones = 0
+  let tread = tclk0 - 0.1n + 1.5*per + per/32
+  let tstop = tclk0 + 26.5*per
+  stop when time > $&tread
+  tran $&mode_step $&tstop
+  while step < 25
+    let qv = v(q)[length(v(q)) - 1]
+    if qv > 0.7*vdd_cs
+      let ones = ones + 1
+    else
+      let ones = 0
+    end
+    if qv < 0.3*vdd_cs
+      let zeros = zeros + 1
+    end
+    let step = step + 1
+    delete all
+    if zeros > 0 & ones >= 3
+      break
+    end
+    if step < 25
+      let tread = tread + per
+      stop when time > $&tread
+      resume
+    end
+  end
+  if step = 25
+    resume
+  end
+
+  let vin = v(stim_p) - v(stim_n)
+  if pass = 0
+    wrdata offset_fast.txt v(clk) v(q) vin
+  else
+    wrdata offset_slow.txt v(clk) v(q) vin
+  end
+  let pass = pass + 1
+end
 .endc
 
 .end

@@ -1107,6 +1107,13 @@ rx_ctrl's flop input, because the gate netlist more than doubles the cost of eve
        same mismatch draw; each decision is read on the sampler's output Q at the clock fall,
        where rx_ctrl captures it; the midpoint of the two levels at which the decisions change,
        and the one of larger magnitude as input_mv. 99 when the decisions do not change once.
+       Each mode's run stops three bits after the decisions have changed.
+   * - trip
+     - fast_mv, slow_mv
+     - The chain without mismatch, in both modes: a binary search of eight probes from -12 mV
+       to +12 mV (0.094 mV), each held for three bits with the decision of the second read, so
+       that the previous probe's share in S1 has died away. 99 when the search does not bound
+       one change, or when VBN moves by more than 1 % over the probes.
    * - noise
      - input_uv, slow_uv
      - .noise on S1 held at mid-window, weighted by the S1 window of each mode (14.1 ns and

@@ -257,11 +257,14 @@ Findings
      - The sigma of the mismatch samples hides a trip point that every sample shares, and the
        offset staircase resolves the trip point to 0.75 mV only.
      - A systematic offset of up to about 1 mV could pass unseen.
-     - Tried and not kept: a binary search of seven probes (0.19 mV) gave -0.09 mV at 32 Mb/s
-       and at most 0.28 mV at 4 Mb/s without mismatch at every corner, but with the sampler and
-       bias extracted the locked offset row then read 2.52 to 2.58 mV (datasheet, Results). The
-       staircase stays until the offset is repaired, and no systematic row is in CI.
-     - Listed in signoff/pending (drawn_blocks_in_chain, offset_margin).
+     - A bench of its own (trip) searches the trip point of the chain without mismatch with
+       eight probes (0.094 mV), each held for three bits, because S1 keeps about 9 % of the
+       previous bit's input in its next window (failures, Offset search misled by the previous
+       probe). Project rows offset_systematic_fast and offset_systematic_slow hold it within
+       +-0.5 mV at every corner. It reads -0.14 mV at 32 Mb/s at every corner and -0.42 mV,
+       -0.33 mV and -0.42 mV at 4 Mb/s at tt, slow and fast (``signoff sim
+       signoff/volley_rx.toml trip``, integrator extracted, sampler and bias schematic).
+     - Rows offset_systematic_fast and offset_systematic_slow; tests/test_search.py.
    * - 27
      - rx_ctrl's window counter kept its clock after READY, although it had stopped counting.
      - Current drawn for nothing: rx_ctrl took 8.5 uA of the macro's 47.0 uA at 32 Mb/s at tt

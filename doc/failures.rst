@@ -348,3 +348,22 @@ against 2.5 mV and 2.489 mV before. The two changes were not run apart, so their
 not known. The row had 0.4 % of margin, and the chain went back to the staircase and to the
 sampler and bias schematics, the configuration of the last passing CI run, until the offset is
 repaired.
+
+Offset search misled by the previous probe
+------------------------------------------
+A binary search of seven probes, each held for two bits with the decision of the first bit
+read, gave a worse-mode sigma of 2.57 mV over the first 25 samples at tt with the sampler and
+bias on their schematics (signoff sim of the offset bench), where the staircase of the last
+passing CI run had given less. Many samples ended just beside a probe level (2.906 mV, 1.406 mV
+and -2.906 mV each several times), as a search does when a decision near the trip point is
+pushed by the previous probe. A run with 5.4 mV held for two bits between zero inputs, with the
+edges where the search sets its probes, gave S1 46.2 mV and 50.7 mV at the end of the two
+windows and 4.65 mV in the zero window that followed, so S1 keeps about 9 % of the previous
+bit's input in its next window and about 1 % in the one after (schematic, tt). A search jumps
+by up to 6 mV between probes, and 9 % of that moves the trip by up to 0.5 mV on one sample and
+not on the next. The offset row keeps the staircase, whose step of one level leaves every sample
+the same share of its previous bit, and the staircase now stops three bits after the decisions
+have changed, which gave the same figures on six samples at the fast corner in 30 % less time.
+The systematic trip point is taken by a search whose probes are held for three bits, with the
+second bit read.
+

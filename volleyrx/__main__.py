@@ -72,6 +72,19 @@ def run_offset(arguments, argv):
     figure(arguments.name, max(found, key=abs))
 
 
+def run_search(arguments, argv):
+    if len(arguments.file) != len(arguments.names):
+        raise ValueError("give one name for each search")
+    for path, name in zip(arguments.file, arguments.names):
+        table = wrdata.read_print(path, ("probes", "decisions", "bias"))
+        trip = decisions.search_trip(table["probes"], table["decisions"])
+        drift = decisions.drift(table["bias"])
+        print(f"{name}: probes " + " ".join(f"{probe * 1e3:.4g}/{decision:g}" for probe, decision
+                                            in zip(table["probes"], table["decisions"])))
+        print(f"{name}: vbn drift over the probes {drift:.3%} (at most {arguments.bias_drift:.1%})")
+        figure(name, OFFSET_FAIL if trip is None or drift > arguments.bias_drift else trip * 1e3)
+
+
 def run_noise(arguments, argv):
     path = arguments.file
     table = wrdata.read_table(path, "frequency")
@@ -222,6 +235,12 @@ def parser():
     command.add_argument("--decision", default="v(dout)")
     command.add_argument("--at", choices=["rise", "fall"], default="rise")
     command.set_defaults(run=run_offset)
+
+    command = commands.add_parser("search", help="input at which the decisions of a search change")
+    command.add_argument("file", nargs="+")
+    command.add_argument("--names", nargs="+", required=True)
+    command.add_argument("--bias-drift", type=positive, default=0.01)
+    command.set_defaults(run=run_search)
 
     command = commands.add_parser("noise", help="input-referred rms noise in a window")
     command.add_argument("file")

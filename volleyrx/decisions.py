@@ -96,3 +96,28 @@ def trip_point(time, clk, dout, vin, vdd, latency=2, start=0.0, at="rise"):
     if not ones or not zeros or max(zeros) > min(ones):
         return None
     return (pairs[max(zeros)][0] + pairs[min(ones)][0]) / 2
+
+
+def search_trip(probes, decisions):
+    """The input at which the decisions of a search change from 0 to 1, or None.
+
+    Every probe decided 0 must lie below every probe decided 1; a probe whose decision was
+    neither (0.5 in the deck's table) voids the search, as does a search that never saw both.
+    """
+    if len(probes) != len(decisions) or not probes:
+        return None
+    if any(decision not in (0, 1) for decision in decisions):
+        return None
+    zeros = [probe for probe, decision in zip(probes, decisions) if decision == 0]
+    ones = [probe for probe, decision in zip(probes, decisions) if decision == 1]
+    if not zeros or not ones or max(zeros) >= min(ones):
+        return None
+    return (max(zeros) + min(ones)) / 2
+
+
+def drift(values):
+    """The largest relative distance of a settling quantity's readings from its last one."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or values[-1] == 0 or not np.all(np.isfinite(values)):
+        return np.inf
+    return float(np.max(np.abs(values / values[-1] - 1)))
