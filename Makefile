@@ -66,7 +66,7 @@ crossings: netlists stimuli layout | $(VENV)/bin/python
 mismatch: netlists layout | $(VENV)/bin/python
 	signoff sim sweep/mismatch.toml loop_balanced --corner slow --at vdd=1.08 --at temp=-20 -j $(JOBS) --out build/mismatch/slow
 	signoff sim sweep/mismatch.toml loop_balanced --corner fast --at vdd=1.32 --at temp=85 -j $(JOBS) --out build/mismatch/fast
-	signoff sim $(CONFIG) offset --corner fast --samples 30 --seed 2 -j $(JOBS) --out build/mismatch/offset_seed2
+	signoff sim $(CONFIG) offset --corner slow --samples 30 --seed 2 -j $(JOBS) --out build/mismatch/offset_seed2
 
 # control logic around the model and its reset test in Icarus
 logic: netlists | $(VENV)/bin/python

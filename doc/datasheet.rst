@@ -231,8 +231,9 @@ Blocks
    * - rx_integrator
      - xschem/rx_integrator.sch
      - One stage, used as S1 and S2, drawn in Magic (layout/rx_integrator.tcl). Input pair of
-       20 um by 1 um; cascodes of 0.65 um by 2.5 um with a three-finger fast-mode device; cross
-       pair of 2.5 um by 1 um with a three-finger fast-mode device on its own tail; tails of
+       20 um by 1 um; cascodes of two fingers of 0.5 um by 5 um with a fast-mode device of two
+       fingers of 0.975 um by 2.5 um; cross pair of two fingers of 2.5 um by 2 um with a
+       fast-mode device of two fingers of 3.75 um by 1 um on its own tail; tails of
        2 um by 2 um units of 0.5 uA mirrored from VBN (1.5 uA input and 0.5 uA cross in slow
        mode, four times that in fast mode), never switched; PMOS switches steer each cascode
        drain to the output while INT is high and to VDD otherwise; CF of 150 fF and, in slow
@@ -763,8 +764,12 @@ their schematics. With both extracted, commit f001ca1 gave these figures at the 
 (``signoff sim signoff/volley_rx.toml``), and its clean-clone CI run, which had not finished,
 gave a worse-mode offset sigma of 2.52 mV at tt, 2.41 mV at the slow corner and 2.58 mV at the
 fast corner over the locked 30 samples, with the offset bench as a binary search of 0.19 mV
-resolution. That is over the 2.5 mV row, so the layout keys were taken out again until the
-offset is repaired (signoff/pending, drawn_blocks_in_chain and offset_margin).
+resolution. That is over the 2.5 mV row, so the layout keys were taken out again. The search
+itself read high (failures, Offset search misled by the previous probe), and the staircase gave
+2.557 mV at the fast corner with both blocks extracted, on the integrator before its offset
+repair. The layout keys stay out because the wake deck's operating point fails with the extracted
+sampler at the slow corner, and the rshunt that mends it hides the start-up fault
+(signoff/pending, drawn_blocks_in_chain).
 
 .. list-table::
    :header-rows: 1
@@ -946,9 +951,10 @@ Layout
 
 The integrator is drawn by ``layout/rx_integrator.tcl`` with the kit's Magic device generators.
 From the bottom up: the tail mirrors with dummies, the input pair in common centroid (P N N P P
-N N P) with dummies, the cross pair interdigitated on the same 2 um grid, the cascodes in two
-stacked rows, the PMOS precharge and steering devices in an n-well ring, and CS, CF, CF, CS in
-one symmetric row. The cell is 4895 um2. Extraction puts 22.3 fF and 22.8 fF of wiring on the
+N N P) with dummies, the cross pair with its base devices in common centroid between the fast
+ones (dummy, M3F, M4F, M4B, M3B, M3B, M4B, M4F, M3F, dummy), the base cascodes and the fast
+cascodes each in a common-centroid row with dummies, the PMOS precharge and steering devices in
+an n-well ring, and CS, CF, CF, CS in one symmetric row. The cell is 4895 um2. Extraction puts 22.3 fF and 22.8 fF of wiring on the
 cascode sources PP and PN, 13.1 fF on each output and 202 fF on all nets together (the extracted
 netlist of the rx_integrator configuration in the CI run of commit 3c34ba7).
 

@@ -249,10 +249,15 @@ Findings
        sigma (about 13 %). The base cascode and base cross pair carry most of the 4 Mb/s
        variance and are interleaved in the layout, not common-centroid.
      - Another draw, or a change near the input devices, can fail a locked row.
-     - Not repaired in this work: larger cascode and cross devices at the same W/L raise the
-       capacitance at the cascode sources, which sets the 32 Mb/s gain at the slow corner, and
-       no sizing was simulated. A second draw is recorded instead (``make mismatch``).
-     - Row offset_sigma; the second draw of ``make mismatch``; listed in signoff/pending.
+     - The base cascode is two fingers of 0.5 um by 5 um (5 um2 against 1.6 um2) and the base
+       cross pair two fingers of 2.5 um by 2 um (10 um2 against 2.5 um2), each pair in a
+       common-centroid row with dummies, and the fast-mode devices keep their gate area in two
+       fingers, so that the capacitance at the cascode sources grows only with the base devices.
+       The worse-mode sigma over the locked 30 samples is 1.64, 1.95 and 1.71 mV at tt, slow and
+       fast (signoff sim of the offset bench, integrator extracted, sampler and bias schematic),
+       and the gain at the slow corner, 1.08 V, 85 C is 25.9 dB at 32 Mb/s and 31.7 dB at
+       4 Mb/s (failures, Offset repair of the integrator).
+     - Row offset_sigma; the second draw of ``make mismatch`` at the slow corner.
    * - 26
      - The sigma of the mismatch samples hides a trip point that every sample shares, and the
        offset staircase resolves the trip point to 0.75 mV only.
@@ -294,9 +299,11 @@ Tail units of 2 um by 2 um
 Stage current and loop gain
    The input tail has 3 units in slow mode and 9 more in fast mode, the cross tail 1 and 3, so
    a stage draws 8 uA in fast mode and 2 uA in slow mode with s3 = 0.25 (0.2 in the plan). The
-   cross devices are 2.5 um by 1 um (base) and three such fingers (fast), which lowers their
-   gate-source voltage for the cross tail at the slow corner and halves their mismatch. The
-   cascodes are 2.5 um long, which lowers gm5 and raises the loop gain without more current.
+   cross devices are 5 um by 2 um in two fingers (base) and 7.5 um by 1 um in two fingers
+   (fast), which lowers their gate-source voltage for the cross tail at the slow corner. The
+   base cascodes are 5 um long at a W/L of 0.2 and the fast ones 2.5 um long, which lowers gm5
+   and raises the loop gain without more current. The base devices were made four times larger
+   in area for the 4 Mb/s offset (finding 25).
 
 Integration capacitance
    CF is 150 fF and CS 246 fF a side. They are sized for the cascode headroom of the extracted

@@ -367,3 +367,31 @@ have changed, which gave the same figures on six samples at the fast corner in 3
 The systematic trip point is taken by a search whose probes are held for three bits, with the
 second bit read.
 
+Start-up fault hidden by the wake deck's rshunt
+-----------------------------------------------
+With the sampler and bias extracted in the chain and the wake deck at an rshunt of 1e11 ohm,
+which its operating point needs with the extracted sampler, the beta multiplier without its
+start-up woke at 875.1 ns at the slow corner and 874.8 ns at the fast corner at 4 Mb/s, inside
+the 1000 ns row, so no_startup_wake_slow was no longer caught there (signoff sim of the wake
+bench on a patched copy of commit 061227a). A conductance of 10 pS from every node is enough
+leakage to start a beta multiplier, so the rshunt stands in for the start-up that the fault
+takes away. The chain keeps the sampler's schematic until its operating point converges without
+it.
+
+Offset repair of the integrator
+-------------------------------
+The locked offset row stood at 2.489 mV against 2.5 mV, and the base cascode (0.65 um by
+2.5 um) and base cross pair (2.5 um by 1 um) carried most of the 4 Mb/s variance. The first
+resizing made both four times larger at the same W/L (cascode two fingers of 0.65 um by 5 um,
+cross pair two fingers of 2.5 um by 2 um), each pair common-centroid with dummies, and kept the
+fast-mode devices at their gate area in two fingers each. Ten samples at
+the fast corner gave a worse-mode sigma of 1.67 mV, but the gain at the slow corner, 1.08 V,
+85 C fell to 25.2 dB at 32 Mb/s and 30.6 dB at 4 Mb/s against 24 dB and 30 dB, because the
+larger gates load the cascode sources. The second resizing narrowed the base cascode to 0.5 um
+(W/L 0.2), which keeps the cascode headroom at the fast corner, 1.08 V, 85 C. It gave 25.9 dB
+and 31.7 dB there, a loop gain of 0.845 at the fast corner, 1.32 V, 85 C, and worse-mode sigmas
+of 1.64, 1.95 and
+1.71 mV at tt, slow and fast over the locked 30 samples (signoff sim of the gain, loop and offset
+benches, integrator extracted, sampler and bias schematic). The noise estimate rose from
+214 uV to 238 uV rms at the slow corner, 85 C, against 250 uV.
+

@@ -27,23 +27,30 @@ device DUMMY nmos $pair_w $pair_l 2 VSS VSS VSS
 
 # cross pair
 set cross_w 2.5
-set cross_l 1
-set cross_base 1
-set cross_fast 3
+set cross_l 2
+set cross_base 2
+set cross_fast_w 3.75
+set cross_fast_l 1
+set cross_fast 2
 device M3B nmos $cross_w $cross_l $cross_base PN PP TAILX
 device M4B nmos $cross_w $cross_l $cross_base PP PN TAILX
-device M3F nmos $cross_w $cross_l $cross_fast PN PP TAILXF
-device M4F nmos $cross_w $cross_l $cross_fast PP PN TAILXF
+device M3F nmos $cross_fast_w $cross_fast_l $cross_fast PN PP TAILXF
+device M4F nmos $cross_fast_w $cross_fast_l $cross_fast PP PN TAILXF
+device DUMMY_CROSS nmos $cross_fast_w $cross_fast_l 2 VSS VSS VSS
 
 # cascodes
-set cascode_w 0.65
-set cascode_l 2.5
-set cascode_base 1
-set cascode_fast 3
+set cascode_w 0.5
+set cascode_l 5
+set cascode_base 2
+set cascode_fast_w 0.975
+set cascode_fast_l 2.5
+set cascode_fast 2
 device M5P nmos $cascode_w $cascode_l $cascode_base DP VCAS PP
 device M5N nmos $cascode_w $cascode_l $cascode_base DN VCAS PN
-device M5PF nmos $cascode_w $cascode_l $cascode_fast DP VCASF PP
-device M5NF nmos $cascode_w $cascode_l $cascode_fast DN VCASF PN
+device M5PF nmos $cascode_fast_w $cascode_fast_l $cascode_fast DP VCASF PP
+device M5NF nmos $cascode_fast_w $cascode_fast_l $cascode_fast DN VCASF PN
+device DUMMY_CASCODE nmos $cascode_w $cascode_l 2 VSS VSS VSS
+device DUMMY_CASCODE_FAST nmos $cascode_fast_w $cascode_fast_l 2 VSS VSS VSS
 
 # tail mirrors
 set tail_w 2
@@ -102,63 +109,6 @@ proc centroid {a b count} {
     return $names
 }
 
-# two sides alternate and mirror each other about the centre, base fingers innermost
-proc interleave {a a_fast b b_fast base fast} {
-    set count [expr {$base + $fast}]
-    set sides [alternate $count]
-    set names [lrepeat [llength $sides] {}]
-    foreach side {0 1} names_of [list [list $a $a_fast] [list $b $b_fast]] {
-        set k 0
-        foreach i [inner_first $sides $side] {
-            lset names $i [lindex $names_of [expr {$k < $base ? 0 : 1}]]
-            incr k
-        }
-    }
-    return $names
-}
-
-# as interleave, in two rows whose fingers share their strips column by column
-proc stacked {a a_fast b b_fast base fast} {
-    set count [expr {$base + $fast}]
-    if {$count % 2} {error "stacked rows need an even finger count, not $count"}
-    set sides [alternate [expr {$count / 2}]]
-    set rows [list [lrepeat [llength $sides] {}] [lrepeat [llength $sides] {}]]
-    foreach side {0 1} names_of [list [list $a $a_fast] [list $b $b_fast]] {
-        set k 0
-        foreach level {0 1} {
-            foreach i [inner_first $sides $side] {
-                lset rows $level $i [lindex $names_of [expr {$k < $base ? 0 : 1}]]
-                incr k
-            }
-        }
-    }
-    return $rows
-}
-
-# sides 0 and 1 alternating over 2 count places, the right half the mirror image of the left
-proc alternate {count} {
-    set sides {}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend sides [expr {$i % 2}]
-    }
-    foreach side [lreverse $sides] {
-        lappend sides [expr {1 - $side}]
-    }
-    return $sides
-}
-
-# the places of one side, from the centre out
-proc inner_first {sides {side {}}} {
-    set count [llength $sides]
-    set order {}
-    for {set i 0} {$i < $count} {incr i} {
-        if {$side eq {} || [lindex $sides $i] == $side} {
-            lappend order [list [expr {abs($i - ($count - 1) / 2.0)}] $i]
-        }
-    }
-    return [lmap pair [lsort -real -index 0 $order] {lindex $pair 1}]
-}
-
 # each device's fingers split in halves about the centre, odd ones in the middle
 proc mirrored {args} {
     set left {}
@@ -194,7 +144,7 @@ proc zone {name nets} {
 }
 
 
-# a row of fingers on slot centres with their bottoms at y
+# a row of fingers with their bottoms at y, on slot centres or at a list of centres
 # An up row has its gate contacts below and its strips above, and a down row the reverse.
 # Drains face away from x = 0, so the two halves of the block mirror each other.
 set fingers {}
@@ -205,7 +155,8 @@ proc row {names facing slot {centre 0}} {
     for {set i 0} {$i < $count} {incr i} {
         set name [lindex $names $i]
         set device [dict get $::devices $name]
-        set x [expr {$centre + ($i - ($count - 1) / 2.0) * $slot}]
+        set x [expr {[llength $slot] > 1 ? [lindex $slot $i] :
+            $centre + ($i - ($count - 1) / 2.0) * $slot}]
         set contacts [expr {$facing eq "up" ? {topc 0 botc 1} : {topc 1 botc 0}}]
         lassign [place sg13_lv_[dict get $device kind] ${name}_[incr ::copies($name)] $x $::y \
             w [dict get $device w] l [dict get $device l] nf 1 m 1 guard 0 viagate 0 doports 0 {*}$contacts] \
@@ -256,12 +207,14 @@ proc wire_row {first gate_zone strip_zone {down {}}} {
 # rows and zones from the bottom up
 
 # finger pitch, 0.32 um more than the cell (l + 0.68)
-set pair_slot [slot [expr {max($pair_l, $cross_l)}]]
+set pair_slot [slot $pair_l]
 
 set tail_row [list MFB DUMMY_TAIL {*}[mirrored MTIF MTI MTXF MTX] DUMMY_TAIL MFBD]
 set pair_row [list DUMMY {*}[centroid M1P M1N $pair_fingers] DUMMY]
-set cross_row [interleave M3B M3F M4B M4F $cross_base $cross_fast]
-lassign [stacked M5P M5PF M5N M5NF $cascode_base $cascode_fast] cascode_low cascode_high
+set cross_row [list DUMMY_CROSS M3F M4F {*}[centroid M4B M3B $cross_base] M4F M3F DUMMY_CROSS]
+set cascode_low [list DUMMY_CASCODE {*}[centroid M5N M5P $cascode_base] DUMMY_CASCODE]
+set cascode_high [list DUMMY_CASCODE_FAST {*}[centroid M5PF M5NF $cascode_fast] \
+    DUMMY_CASCODE_FAST]
 set pmos_row [list MVP MDP {*}[lrepeat $precharge_fingers MPP] MFCP \
     {*}[lrepeat $precharge_fingers MPN] MDN MVN]
 
@@ -277,25 +230,29 @@ tie_strip
 zone pair_gates {VSS INP INN TAILI}
 set first [llength $fingers]
 row $pair_row up $pair_slot
-# the pair's drains and the cross pair's gate stubs share a zone on one grid, the stubs
-# between the strips, which keeps PP and PN short
-zone pair_strips {PN - PP}
+# The pair's drains and the cross pair's gate stubs share a zone, which keeps PP and PN
+# short, so the cross fingers are placed clear of the pair's drain strips (1.69 um, 3.69 um
+# and on from the centre).
+zone pair_strips {PN VSS PP}
 wire_row $first pair_gates pair_strips TAILI
 set first [llength $fingers]
-row $cross_row up $pair_slot
+set cross_half {2.5 6.5 9 11 13}
+row $cross_row up [concat [lmap x [lreverse $cross_half] {expr {-$x}}] $cross_half]
 zone cross_strips {PN TAILXF TAILX PP}
 wire_row $first pair_strips cross_strips
 tie_strip
 
-zone cascode_gates_low {VCASF VCAS}
+# base cascodes below and fast ones above, each row with its own strips, since their
+# lengths differ
+zone cascode_gates_low {VSS VCAS}
 set first [llength $fingers]
-set cascode_x [row $cascode_low up [slot $cascode_l]]
-# both cascode rows have their strips in one zone, and a column's two fingers share them
-zone cascode_strips {PP DP DN PN}
-wire_row $first cascode_gates_low cascode_strips
+row $cascode_low up [slot $cascode_l]
+zone cascode_strips_low {PP DP DN PN}
+wire_row $first cascode_gates_low cascode_strips_low
+zone cascode_strips {PN DN DP PP}
 set first [llength $fingers]
-row $cascode_high down [slot $cascode_l]
-zone cascode_gates {VCASF VCAS}
+row $cascode_high down [slot $cascode_fast_l]
+zone cascode_gates {VCASF VSS}
 wire_row $first cascode_gates cascode_strips
 tie_strip
 
@@ -355,8 +312,8 @@ foreach side {-1 1} output {OUTP OUTN} bottom {CSBP CSBN} {
 # risers between zones
 set tail_left [lindex $tail_x 0]
 set tail_right [lindex $tail_x end]
-riser PP -0.5 {pair_strips cross_strips cascode_strips}
-riser PN 0.5 {pair_strips cross_strips cascode_strips}
+riser PP -0.5 {pair_strips cross_strips cascode_strips_low cascode_strips}
+riser PN 0.5 {pair_strips cross_strips cascode_strips_low cascode_strips}
 riser TAILI -2.0 {tail_strips pair_gates}
 riser TAILX -3.0 {tail_strips cross_strips}
 riser TAILXF 3.0 {tail_strips cross_strips}
@@ -364,10 +321,10 @@ riser VBN [expr {$tail_left + 1.0}] {tail_gates tail_strips}
 riser VBNF [expr {$tail_right - 1.0}] {tail_gates tail_strips}
 riser FAST [expr {$tail_left - 1.0}] {tail_gates pmos_gates}
 riser SLOW [expr {$tail_right + 1.0}] {tail_gates pmos_gates}
-riser VCAS -1.5 {cascode_gates_low cascode_gates pmos_strips}
-riser VCASF 1.5 {cascode_gates_low cascode_gates pmos_strips}
-riser DP -4.5 {cascode_strips pmos_strips}
-riser DN 4.5 {cascode_strips pmos_strips}
+riser VCAS -1.5 {cascode_gates_low pmos_strips}
+riser VCASF 1.5 {cascode_gates pmos_strips}
+riser DP -4.5 {cascode_strips_low cascode_strips pmos_strips}
+riser DN 4.5 {cascode_strips_low cascode_strips pmos_strips}
 
 # substrate ring and ties, VSS
 set ring_x [expr {$extent + 1.5}]
@@ -380,7 +337,8 @@ foreach level [list $ring_low {*}$ties [expr {$ring_high - 0.4}]] {
     rect psc -$ring_x $level $ring_x [expr {$level + 0.4}]
 }
 # the vias sit on metal1 stubs beside the ring, not on its contacts
-foreach zone {tail_gates tail_strips pair_gates pmos_strips} {
+foreach zone {tail_gates tail_strips pair_gates pair_strips cascode_gates_low cascode_gates \
+        pmos_strips} {
     foreach side {-1 1} {
         set x [expr {$side * ($ring_x - 0.7)}]
         set level [use $zone VSS $x]
@@ -398,7 +356,7 @@ draw_tracks
 # ports
 foreach {net zone} {INP pair_gates INN pair_gates OUTP pmos_strips OUTN pmos_strips \
         PRE_N pmos_gates INT pmos_gates FAST tail_gates SLOW tail_gates VBN tail_gates \
-        VCAS cascode_gates INT_N pmos_gates} {
+        VCAS cascode_gates_low INT_N pmos_gates} {
     port_label $net m3 [expr {[lindex [lsort -real $uses($zone,$net)] 0] - 0.2}] $track($zone,$net)
 }
 port_label VDD m1 [expr {-$ring_in - 0.45}] $track(pmos_strips,VDD)

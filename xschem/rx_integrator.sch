@@ -59,25 +59,25 @@ C {lab_pin.sym} 20 1210 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1180 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {as MCSP} 90 1160 0 0 0.25 0.25 {}
 T {cascodes} 540 -40 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=M5P l=2.5u w=0.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=M5P l=5u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 0 {name=l41 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 580 60 0 1 {name=l42 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 620 90 0 0 {name=l43 sig_type=std_logic lab=PP}
 C {lab_pin.sym} 620 60 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {1 uA at 3.8 uA/sq in slow mode; L 2.5u lowers gm5 for a loop gain near 0.55 and gives 1.6 um2 for matching} 690 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 220 0 0 {name=M5N l=2.5u w=0.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1 uA at 5 uA/sq in slow mode; two fingers of 0.5u by 5u, 5 um2 for the 4 Mb/s offset; W/L 0.2, not 0.26, keeps the cascode headroom at ff, 1.08 V, 85 C, which the longer device loses to its lower threshold; long L lowers gm5} 690 40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 220 0 0 {name=M5N l=5u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 190 0 0 {name=l45 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 580 220 0 1 {name=l46 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 620 250 0 0 {name=l47 sig_type=std_logic lab=PN}
 C {lab_pin.sym} 620 220 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {as M5P} 690 200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 380 0 0 {name=M5PF l=2.5u w=1.95u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 380 0 0 {name=M5PF l=2.5u w=1.95u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 350 0 0 {name=l49 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 580 380 0 1 {name=l50 sig_type=std_logic lab=VCASF}
 C {lab_pin.sym} 620 410 0 0 {name=l51 sig_type=std_logic lab=PP}
 C {lab_pin.sym} 620 380 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {three fingers of M5P, on in fast mode} 690 360 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 540 0 0 {name=M5NF l=2.5u w=1.95u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {on in fast mode beside M5P, 3 uA at 3.8 uA/sq; two fingers for a common centroid; kept at 4.9 um2, because more gate at PP and PN costs 32 Mb/s gain} 690 360 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 540 0 0 {name=M5NF l=2.5u w=1.95u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 510 0 0 {name=l53 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 580 540 0 1 {name=l54 sig_type=std_logic lab=VCASF}
 C {lab_pin.sym} 620 570 0 0 {name=l55 sig_type=std_logic lab=PN}
@@ -97,25 +97,25 @@ C {lab_pin.sym} 1220 250 0 0 {name=l67 sig_type=std_logic lab=TAILI}
 C {lab_pin.sym} 1220 220 0 0 {name=l68 sig_type=std_logic lab=VSS}
 T {as M1P} 1290 200 0 0 0.25 0.25 {}
 T {cross-coupled pair} 1740 -40 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 60 0 0 {name=M3B l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 60 0 0 {name=M3B l=2u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 30 0 0 {name=l69 sig_type=std_logic lab=PN}
 C {lab_pin.sym} 1780 60 0 1 {name=l70 sig_type=std_logic lab=PP}
 C {lab_pin.sym} 1820 90 0 0 {name=l71 sig_type=std_logic lab=TAILX}
 C {lab_pin.sym} 1820 60 0 0 {name=l72 sig_type=std_logic lab=VSS}
-T {0.25 uA at 0.1 uA/sq: low gate-source voltage for the cross tail at ss, -20 C, and 2.5 um2 for matching} 1890 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 220 0 0 {name=M4B l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.25 uA at 0.1 uA/sq: low gate-source voltage for the cross tail at ss, -20 C; two fingers of 2.5u by 2u, 10 um2 at the first W/L, for the 4 Mb/s offset} 1890 40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 220 0 0 {name=M4B l=2u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 190 0 0 {name=l73 sig_type=std_logic lab=PP}
 C {lab_pin.sym} 1780 220 0 1 {name=l74 sig_type=std_logic lab=PN}
 C {lab_pin.sym} 1820 250 0 0 {name=l75 sig_type=std_logic lab=TAILX}
 C {lab_pin.sym} 1820 220 0 0 {name=l76 sig_type=std_logic lab=VSS}
 T {as M3B} 1890 200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 380 0 0 {name=M3F l=1u w=7.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 380 0 0 {name=M3F l=1u w=7.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 350 0 0 {name=l77 sig_type=std_logic lab=PN}
 C {lab_pin.sym} 1780 380 0 1 {name=l78 sig_type=std_logic lab=PP}
 C {lab_pin.sym} 1820 410 0 0 {name=l79 sig_type=std_logic lab=TAILXF}
 C {lab_pin.sym} 1820 380 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {three fingers of M3B, own tail for fast mode} 1890 360 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 540 0 0 {name=M4F l=1u w=7.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {three times the W/L of M3B, own tail for fast mode; two fingers for a common centroid; kept at 7.5 um2, because more gate at PP and PN costs 32 Mb/s gain} 1890 360 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 540 0 0 {name=M4F l=1u w=7.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 510 0 0 {name=l81 sig_type=std_logic lab=PP}
 C {lab_pin.sym} 1780 540 0 1 {name=l82 sig_type=std_logic lab=PN}
 C {lab_pin.sym} 1820 570 0 0 {name=l83 sig_type=std_logic lab=TAILXF}
