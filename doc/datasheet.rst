@@ -603,12 +603,13 @@ Results
 -------
 
 Worst value over every corner, crossing and mismatch sample that each row asks for, from ``signoff
-run signoff/volley_rx.toml`` in the CI run of commit adc35c1 (``bash .ci/run`` in a fresh clone).
+run signoff/volley_rx.toml`` in the CI run of commit beeea38 (``bash .ci/run`` in a fresh clone).
 S1 and S2 are the drawn integrator, extracted by Magic with its wiring capacitance (capacitance
 only), rx_ctrl is its gate netlist over the kit's transistor-level cells, and the other blocks are
 schematic netlists with estimated wire loads. signoff words every status "on the schematic" in
 this configuration, because part of the chain is schematic. The rows model_gain and ber come from
-the model, fitted at each corner; the logic and flow rows from Icarus and OpenROAD.
+the model, fitted at each corner; the logic and flow rows from Icarus and OpenROAD. The two
+trip-point rows are the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -620,57 +621,57 @@ the model, fitted at each corner; the logic and flow rows from Icarus and OpenRO
      - Status
    * - two-stage gain at the end of integration, 32 Mb/s
      - at least 24 dB
-     - 28.2 dB
-     - slow temp=-20 vdd=1.08
+     - 25.945 dB
+     - slow temp=85 vdd=1.08
      - met on the schematic
    * - two-stage gain at the end of integration, 4 Mb/s
      - at least 30 dB
-     - 32.079 dB
+     - 31.669 dB
      - slow temp=85 vdd=1.08
      - met on the schematic
    * - second-stage output common mode at the end of integration, 32 Mb/s
      - at least 0.45 V
-     - 0.73638 V
+     - 0.73933 V
      - fast temp=85 vdd=1.08
      - met on the schematic
    * - second-stage output common mode at the end of integration, 4 Mb/s
      - at least 0.45 V
-     - 0.69415 V
+     - 0.69523 V
      - fast temp=85 vdd=1.08
      - met on the schematic
    * - input-referred offset, untrimmed, fixed-seed mismatch samples
      - at most 2.5 mV
-     - 2.4889 mV
-     - fast, sigma of 30 samples
+     - 1.9538 mV
+     - slow, sigma of 30 samples
      - met on the schematic
    * - input-referred noise at 32 Mb/s, a .noise estimate weighted by the integration window
      - at most 250 uV rms
-     - 214.19 uV rms
+     - 237.7 uV rms
      - slow temp=85
      - met on the schematic
    * - enable to first correct decision at 32 Mb/s, bias starting from zero current
      - at most 1000 ns
-     - 765.79 ns
+     - 765.72 ns
      - slow
      - met on the schematic
    * - enable to first correct decision at 4 Mb/s, bias starting from zero current
      - at most 1000 ns
-     - 875.17 ns
+     - 875.1 ns
      - slow
      - met on the schematic
    * - supply current at 32 Mb/s
      - at most 300 uA
-     - 47.017 uA
+     - 46.485 uA
      - tt
      - met on the schematic
    * - supply current at 4 Mb/s
      - at most 60 uA
-     - 11.781 uA
+     - 11.177 uA
      - tt
      - met on the schematic
    * - powered-down supply current with the bias divider on
      - at most 1 uA
-     - 0.81181 uA
+     - 0.83081 uA
      - fast temp=85 vdd=1.32
      - met on the schematic
    * - whole chain, 127-bit PRBS7 at 10 mV peak differential, 32 Mb/s, errors including missing decisions
@@ -690,7 +691,7 @@ the model, fitted at each corner; the logic and flow rows from Icarus and OpenRO
      - met on the schematic
    * - stability of the cross-coupled loop, gm34/gm56 at mid-window, worst stage and mode
      - at most 0.9
-     - 0.76316
+     - 0.84459
      - fast temp=85 vdd=1.32
      - met on the schematic
    * - beta-multiplier start-up from zero current, after EN and after a supply ramp
@@ -700,8 +701,8 @@ the model, fitted at each corner; the logic and flow rows from Icarus and OpenRO
      - met on the schematic
    * - two-stage gain of the model against the transistors at the same corner, worst mode
      - at most 1.5 dB
-     - 0.094589 dB
-     - fast
+     - 0.079776 dB
+     - slow
      - met on the schematic
    * - model error rate at 6 mV peak differential, 32 Mb/s, 2.5 mV fixed offset and the estimated noise, at least 3 million bits
      - at most 1e-06
@@ -725,36 +726,46 @@ the model, fitted at each corner; the logic and flow rows from Icarus and OpenRO
      - met
    * - worst setup and hold slack at the slow corner with a 5 % derate
      - at least 0 ns
-     - 0.4304 ns
+     - 0.4105 ns
      - tt
      - met
    * - worst setup and hold slack at the fast corner with a 5 % derate
      - at least 0 ns
-     - 0.1508 ns
+     - 0.1428 ns
      - tt
      - met
+   * - trip point of the chain without mismatch, 32 Mb/s
+     - at least -0.5, at most 0.5 mV
+     - -0.14062 mV
+     - tt
+     - met on the schematic
+   * - trip point of the chain without mismatch, 4 Mb/s
+     - at least -0.5, at most 0.5 mV
+     - -0.42188 mV
+     - tt
+     - met on the schematic
    * - cascode drain-source voltage at the end of the window, worst stage and mode
      - at least 0.25 V
-     - 0.26224 V
+     - 0.26458 V
      - fast temp=85 vdd=1.08
      - met on the schematic
    * - cross-pair tail voltage at the end of the window, worst stage and mode
      - at least 0.1 V
-     - 0.11606 V
+     - 0.14089 V
      - slow temp=-20 vdd=1.08
      - met on the schematic
    * - lower -3 dB frequency of the input coupling from a 50 ohm source
      - at most 10 kHz
-     - 7.5346 kHz
+     - 7.5391 kHz
      - fast temp=-20
      - met on the schematic
 
 The offset row is the sigma over 30 samples of the larger of the two modes' offsets in each
-sample. Each mode alone gives 1.94, 1.94 and 2.01 mV at 32 Mb/s and 2.06, 1.99 and 2.07 mV at
-4 Mb/s at tt, slow and fast (sample sigma from the post logs of the same run). The
-extracted integrator adds a systematic offset of about 0.2 mV at the input at 32 Mb/s from its
-wiring: at tt the gain bench reads S2's differential output as +37.9 mV and -19.0 mV for bits
-of +0.5 mV and -0.5 mV (the model bench's transistor gain run at tt in the same CI run).
+sample. Each mode alone gives 1.44, 1.83 and 1.52 mV at 32 Mb/s and 1.35, 1.38 and 1.34 mV at
+4 Mb/s at tt, slow and fast (sample sigma from the post logs of ``signoff sim`` runs of the same
+design). The chain without mismatch trips at -0.14 mV at 32 Mb/s at every corner, and at
+-0.42 mV, -0.33 mV and -0.42 mV at 4 Mb/s at tt, slow and fast (trip bench, same CI run); the
+cause of the 4 Mb/s figure has not been looked for, because the row is met.
 
 Figures with the sampler and bias extracted
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -802,13 +813,7 @@ sampler at the slow corner, and the rshunt that mends it hides the start-up faul
      - 0.825 uA
      - fast
 
-With the search the trip point of the chain without mismatch was -0.09 mV at 32 Mb/s at every
-corner and -0.28 mV, +0.28 mV and +0.28 mV at 4 Mb/s at the slow, typical and fast corners. A
-second draw at the fast corner (seed 2, 30 samples, search bench, sampler and bias on their
-schematics) gave 1.42 mV at 32 Mb/s, 1.77 mV at 4 Mb/s and 1.89 mV worse-mode. The search held
-each probe for two bits, and at 4 Mb/s the input coupling's 24 us time constant lets a 6 mV probe
-droop by about 0.12 mV in that time, which may account for part of the difference from the
-staircase on the same draw.
+These figures are of the integrator before its offset repair.
 
 Crossings
 ---------
@@ -940,11 +945,17 @@ Mismatch of the loop gain
 at the input that sets S2's cascode sources equal at mid-window, because at zero input the
 sample's own offset drives S2 off balance and starves one side. The figure is the square root
 of the product of the two sides' gm34/gm56, the gain around the cross-coupled loop, worst over
-both stages and modes. It is at most 0.573 at the slow corner and 0.785 at the fast corner, with
-no sample above the plan's bound of 0.9; without mismatch the locked row's figure at the fast
-corner is 0.763. The balancing inputs lie between -5.0 mV and +4.8 mV. These runs had the
-integrator extracted and the other blocks on their schematics, except the bias reference, which
-was extracted in the fast-corner run.
+both stages and modes. On the integrator after its offset repair it is at most 0.867 at the
+fast corner (sample 26), with no sample above the plan's bound of 0.9, and the balancing inputs
+lie between -2.7 mV and +3.1 mV (``signoff sim sweep/mismatch.toml loop_balanced`` at the fast
+corner, 1.32 V, 85 C, on commit beeea38, integrator extracted, other blocks schematic). Before
+the repair it was at most 0.573 at the slow corner and 0.785 at the fast corner. The slow corner
+has not been rerun since the repair.
+
+The second draw of the offset row (``make mismatch``, seed 2, 30 samples at the slow corner,
+the worst corner of the locked draw) gives a worse-mode sigma of 2.15 mV, with 1.92 mV at
+32 Mb/s and 1.67 mV at 4 Mb/s (signoff sim on commit beeea38, staircase bench, integrator
+extracted, sampler and bias schematic). The locked draw gives 1.95 mV there.
 
 Layout
 ------
@@ -954,9 +965,10 @@ From the bottom up: the tail mirrors with dummies, the input pair in common cent
 N N P) with dummies, the cross pair with its base devices in common centroid between the fast
 ones (dummy, M3F, M4F, M4B, M3B, M3B, M4B, M4F, M3F, dummy), the base cascodes and the fast
 cascodes each in a common-centroid row with dummies, the PMOS precharge and steering devices in
-an n-well ring, and CS, CF, CF, CS in one symmetric row. The cell is 4895 um2. Extraction puts 22.3 fF and 22.8 fF of wiring on the
-cascode sources PP and PN, 13.1 fF on each output and 202 fF on all nets together (the extracted
-netlist of the rx_integrator configuration in the CI run of commit 3c34ba7).
+an n-well ring, and CS, CF, CF, CS in one symmetric row. The cell is 5210 um2. Extraction puts
+29.1 fF and 28.2 fF of wiring on the cascode sources PP and PN (22.3 fF and 22.8 fF before the
+offset repair) and 226 fF on all nets together (the extracted netlist of the rx_integrator configuration in the
+clean-clone CI run of commit beeea38).
 
 .. list-table::
    :header-rows: 1
@@ -968,7 +980,7 @@ netlist of the rx_integrator configuration in the CI run of commit 3c34ba7).
    * - LVS, Magic and netgen
      - match, 31 devices and 13 ports
    * - stage_fast, one-stage gain at 32 Mb/s, at least 10 dB
-     - 11.50 dB at the slow corner, 1.08 V, -20 C, the least of 12 values up to 18.37 dB (CI run of commit adc35c1)
+     - 10.37 dB at the slow corner, 1.08 V, 85 C, the least of 12 values up to 17.41 dB (clean-clone CI run of commit beeea38); 11.50 dB before the offset repair
    * - planted fault cross_drain_on_pn (M4F's drain on PN)
      - caught by LVS
 

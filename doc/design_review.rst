@@ -36,8 +36,9 @@ Findings
      - Wake counts to the first decision of an error-free run that lasts to the end of at least
        32 decisions, on a pattern that starts with ones. Start-up fails below 30 % of the design
        current. Measures that do not trigger give failing values.
-     - Faults no_startup, no_startup_wake_fast and no_startup_wake_slow. Only the last is caught
-       (see the failures note); the other two are listed in signoff/pending.
+     - Faults no_startup, no_startup_wake_fast and no_startup_wake_slow. Since the integrator's
+       offset repair only no_startup_wake_fast is caught, at the slow corner (see the failures
+       note); the other two are listed in signoff/pending.
    * - 3
      - With FCLK = EN and not CLK, EN rising while CLK is low gives the flop a clock edge as the
        sampler leaves reset.
@@ -253,10 +254,10 @@ Findings
        cross pair two fingers of 2.5 um by 2 um (10 um2 against 2.5 um2), each pair in a
        common-centroid row with dummies, and the fast-mode devices keep their gate area in two
        fingers, so that the capacitance at the cascode sources grows only with the base devices.
-       The worse-mode sigma over the locked 30 samples is 1.64, 1.95 and 1.71 mV at tt, slow and
-       fast (signoff sim of the offset bench, integrator extracted, sampler and bias schematic),
-       and the gain at the slow corner, 1.08 V, 85 C is 25.9 dB at 32 Mb/s and 31.7 dB at
-       4 Mb/s (failures, Offset repair of the integrator).
+       The worse-mode sigma over the locked 30 samples is at most 1.954 mV (slow corner; 1.64
+       and 1.70 mV at tt and fast), and the gain at the slow corner, 1.08 V, 85 C is 25.9 dB at
+       32 Mb/s and 31.7 dB at 4 Mb/s (clean-clone CI run of commit beeea38; failures, Offset
+       repair of the integrator). A second draw (seed 2) at the slow corner gives 2.15 mV.
      - Row offset_sigma; the second draw of ``make mismatch`` at the slow corner.
    * - 26
      - The sigma of the mismatch samples hides a trip point that every sample shares, and the
@@ -267,8 +268,8 @@ Findings
        previous bit's input in its next window (failures, Offset search misled by the previous
        probe). Project rows offset_systematic_fast and offset_systematic_slow hold it within
        +-0.5 mV at every corner. It reads -0.14 mV at 32 Mb/s at every corner and -0.42 mV,
-       -0.33 mV and -0.42 mV at 4 Mb/s at tt, slow and fast (``signoff sim
-       signoff/volley_rx.toml trip``, integrator extracted, sampler and bias schematic).
+       -0.33 mV and -0.42 mV at 4 Mb/s at tt, slow and fast (clean-clone CI run of commit
+       beeea38, integrator extracted, sampler and bias schematic).
      - Rows offset_systematic_fast and offset_systematic_slow; tests/test_search.py.
    * - 27
      - rx_ctrl's window counter kept its clock after READY, although it had stopped counting.

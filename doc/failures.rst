@@ -380,18 +380,30 @@ it.
 
 Offset repair of the integrator
 -------------------------------
-The locked offset row stood at 2.489 mV against 2.5 mV, and the base cascode (0.65 um by
-2.5 um) and base cross pair (2.5 um by 1 um) carried most of the 4 Mb/s variance. The first
-resizing made both four times larger at the same W/L (cascode two fingers of 0.65 um by 5 um,
-cross pair two fingers of 2.5 um by 2 um), each pair common-centroid with dummies, and kept the
-fast-mode devices at their gate area in two fingers each. Ten samples at
-the fast corner gave a worse-mode sigma of 1.67 mV, but the gain at the slow corner, 1.08 V,
-85 C fell to 25.2 dB at 32 Mb/s and 30.6 dB at 4 Mb/s against 24 dB and 30 dB, because the
-larger gates load the cascode sources. The second resizing narrowed the base cascode to 0.5 um
-(W/L 0.2), which keeps the cascode headroom at the fast corner, 1.08 V, 85 C. It gave 25.9 dB
-and 31.7 dB there, a loop gain of 0.845 at the fast corner, 1.32 V, 85 C, and worse-mode sigmas
-of 1.64, 1.95 and
-1.71 mV at tt, slow and fast over the locked 30 samples (signoff sim of the gain, loop and offset
-benches, integrator extracted, sampler and bias schematic). The noise estimate rose from
-214 uV to 238 uV rms at the slow corner, 85 C, against 250 uV.
+The locked offset row stood at 2.489 mV against 2.5 mV. A 1 mV gate shift on each device group
+of the extracted integrator, referred to the input pair, weighs the base cross pair 0.28 and the
+base cascode 0.19 at 4 Mb/s, so with the kit's mismatch parameters the input pair carried 47 % of
+the 4 Mb/s variance, the base cross pair 29 % and the base cascode 22 %. The first resizing made
+the base cascode (0.65 um by 2.5 um) and base cross pair (2.5 um by 1 um) four times larger at
+the same W/L, in two fingers each, every pair common-centroid with dummies, and kept the
+fast-mode devices at their gate area, which carry about 22 % of the 32 Mb/s variance and whose
+gate sits on the cascode sources. Ten samples at the fast corner gave a worse-mode sigma of
+1.67 mV, but levels_cascode fell to 0.2305 V at the fast corner, 1.08 V, 85 C, against 0.25 V,
+because the longer cascode has about 12 mV less gate-source voltage, and stage_fast to 10.30 dB.
+A lower VCAS tap (k of 0.665 and 0.661) restored the headroom but cost 4 Mb/s gain (30.60 dB at
+the slow corner, 1.08 V, 85 C), and 2 pF or 3 pF on VCAS did not restore it. The second resizing
+narrowed the base cascode to two fingers of 0.5 um by 5 um (W/L 0.2). It gives levels_cascode
+0.2646 V, gain 25.95 dB at 32 Mb/s and 31.67 dB at 4 Mb/s at the slow corner, 1.08 V, 85 C, a
+loop gain of 0.845 at the fast corner, 1.32 V, 85 C, stage_fast 10.37 dB, and worse-mode sigmas of
+1.64, 1.95 and 1.70 mV at tt, slow and fast over the locked 30 samples (signoff sim of each row's
+bench, integrator extracted, sampler and bias schematic). The noise estimate rose from 214 uV
+to 238 uV rms at the slow corner, 85 C, against 250 uV.
+
+Start-up fault caught by the other wake row
+-------------------------------------------
+Before the integrator's offset repair the beta multiplier without its start-up failed wake_slow
+and met wake_fast at every corner. On the repaired integrator it meets wake_slow at every corner
+(874.9 ns, 875.1 ns and 874.8 ns at tt, slow and fast) and fails wake_fast at the slow corner,
+where a decision under READY at 32 Mb/s is wrong (clean-clone CI run of commit beeea38). Both
+entries stay, and the one that is not caught is listed in signoff/pending.
 

@@ -24,57 +24,60 @@ The reference manual is [doc/datasheet.rst](doc/datasheet.rst). The review of th
 ## Results
 
 Worst value over every corner, crossing and mismatch sample that the row asks for, from
-`signoff run signoff/volley_rx.toml` in the CI run of a clean clone (commit adc35c1, `bash .ci/run`
+`signoff run signoff/volley_rx.toml` in the CI run of a clean clone (commit beeea38, `bash .ci/run`
 in a fresh clone). S1 and S2 are the drawn integrator, extracted by Magic with its wiring
 capacitance; rx_ctrl is its synthesized gate netlist over the kit's transistor-level cells; the
 other blocks are schematic netlists with estimated wire loads. signoff words every status "on the
 schematic" in this configuration, because part of the chain is schematic. model_gain and ber
 come from the real-number model fitted at each corner, the logic rows from Icarus and the flow
-rows from OpenROAD. Open items are listed in signoff/pending.
+rows from OpenROAD. The two trip-point rows are the project's own, beside the locked ones. Open
+items are listed in signoff/pending.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| two-stage gain at the end of integration, 32 Mb/s | at least 24 dB | 28.2 dB | slow temp=-20 vdd=1.08 | met on the schematic |
-| two-stage gain at the end of integration, 4 Mb/s | at least 30 dB | 32.079 dB | slow temp=85 vdd=1.08 | met on the schematic |
-| second-stage output common mode at the end of integration, 32 Mb/s | at least 0.45 V | 0.73638 V | fast temp=85 vdd=1.08 | met on the schematic |
-| second-stage output common mode at the end of integration, 4 Mb/s | at least 0.45 V | 0.69415 V | fast temp=85 vdd=1.08 | met on the schematic |
-| input-referred offset, untrimmed, fixed-seed mismatch samples | at most 2.5 mV | 2.4889 mV | fast, sigma of 30 samples | met on the schematic |
-| input-referred noise at 32 Mb/s, a .noise estimate weighted by the integration window | at most 250 uV rms | 214.19 uV rms | slow temp=85 | met on the schematic |
-| enable to first correct decision at 32 Mb/s, bias starting from zero current | at most 1000 ns | 765.79 ns | slow | met on the schematic |
-| enable to first correct decision at 4 Mb/s, bias starting from zero current | at most 1000 ns | 875.17 ns | slow | met on the schematic |
-| supply current at 32 Mb/s | at most 300 uA | 47.017 uA | tt | met on the schematic |
-| supply current at 4 Mb/s | at most 60 uA | 11.781 uA | tt | met on the schematic |
-| powered-down supply current with the bias divider on | at most 1 uA | 0.81181 uA | fast temp=85 vdd=1.32 | met on the schematic |
+| two-stage gain at the end of integration, 32 Mb/s | at least 24 dB | 25.945 dB | slow temp=85 vdd=1.08 | met on the schematic |
+| two-stage gain at the end of integration, 4 Mb/s | at least 30 dB | 31.669 dB | slow temp=85 vdd=1.08 | met on the schematic |
+| second-stage output common mode at the end of integration, 32 Mb/s | at least 0.45 V | 0.73933 V | fast temp=85 vdd=1.08 | met on the schematic |
+| second-stage output common mode at the end of integration, 4 Mb/s | at least 0.45 V | 0.69523 V | fast temp=85 vdd=1.08 | met on the schematic |
+| input-referred offset, untrimmed, fixed-seed mismatch samples | at most 2.5 mV | 1.9538 mV | slow, sigma of 30 samples | met on the schematic |
+| input-referred noise at 32 Mb/s, a .noise estimate weighted by the integration window | at most 250 uV rms | 237.7 uV rms | slow temp=85 | met on the schematic |
+| enable to first correct decision at 32 Mb/s, bias starting from zero current | at most 1000 ns | 765.72 ns | slow | met on the schematic |
+| enable to first correct decision at 4 Mb/s, bias starting from zero current | at most 1000 ns | 875.1 ns | slow | met on the schematic |
+| supply current at 32 Mb/s | at most 300 uA | 46.485 uA | tt | met on the schematic |
+| supply current at 4 Mb/s | at most 60 uA | 11.177 uA | tt | met on the schematic |
+| powered-down supply current with the bias divider on | at most 1 uA | 0.83081 uA | fast temp=85 vdd=1.32 | met on the schematic |
 | whole chain, 127-bit PRBS7 at 10 mV peak differential, 32 Mb/s, errors including missing decisions | at most 0 | 0 | tt | met on the schematic |
 | whole chain, 127-bit PRBS7 at 10 mV peak differential, 32 Mb/s, every corner | at most 0 | 0 | tt | met on the schematic |
 | whole chain, 32-bit pattern at 10 mV peak differential, 4 Mb/s, every corner | at most 0 | 0 | tt | met on the schematic |
-| stability of the cross-coupled loop, gm34/gm56 at mid-window, worst stage and mode | at most 0.9 | 0.76316 | fast temp=85 vdd=1.32 | met on the schematic |
+| stability of the cross-coupled loop, gm34/gm56 at mid-window, worst stage and mode | at most 0.9 | 0.84459 | fast temp=85 vdd=1.32 | met on the schematic |
 | beta-multiplier start-up from zero current, after EN and after a supply ramp | at most 500 ns | 114.22 ns | slow | met on the schematic |
-| two-stage gain of the model against the transistors at the same corner, worst mode | at most 1.5 dB | 0.094589 dB | fast | met on the schematic |
+| two-stage gain of the model against the transistors at the same corner, worst mode | at most 1.5 dB | 0.079776 dB | slow | met on the schematic |
 | model error rate at 6 mV peak differential, 32 Mb/s, 2.5 mV fixed offset and the estimated noise, at least 3 million bits | at most 1e-06 | 3.3333e-07 | fast | met on the schematic (stretch) |
 | self-checking bench of the control logic around the model | at most 0 | 0 | tt | met |
 | reset test in Icarus, outputs after reset that are unknown | at most 0 | 0 | tt | met |
 | routing and DRC violations of the control logic after the stock OpenROAD flow | at most 0 | 0 | tt | met |
-| worst setup and hold slack at the slow corner with a 5 % derate | at least 0 ns | 0.4304 ns | tt | met |
-| worst setup and hold slack at the fast corner with a 5 % derate | at least 0 ns | 0.1508 ns | tt | met |
-| cascode drain-source voltage at the end of the window, worst stage and mode | at least 0.25 V | 0.26224 V | fast temp=85 vdd=1.08 | met on the schematic |
-| cross-pair tail voltage at the end of the window, worst stage and mode | at least 0.1 V | 0.11606 V | slow temp=-20 vdd=1.08 | met on the schematic |
-| lower -3 dB frequency of the input coupling from a 50 ohm source | at most 10 kHz | 7.5346 kHz | fast temp=-20 | met on the schematic |
+| worst setup and hold slack at the slow corner with a 5 % derate | at least 0 ns | 0.4105 ns | tt | met |
+| worst setup and hold slack at the fast corner with a 5 % derate | at least 0 ns | 0.1428 ns | tt | met |
+| trip point of the chain without mismatch, 32 Mb/s | at least -0.5, at most 0.5 mV | -0.14062 mV | tt | met on the schematic |
+| trip point of the chain without mismatch, 4 Mb/s | at least -0.5, at most 0.5 mV | -0.42188 mV | tt | met on the schematic |
+| cascode drain-source voltage at the end of the window, worst stage and mode | at least 0.25 V | 0.26458 V | fast temp=85 vdd=1.08 | met on the schematic |
+| cross-pair tail voltage at the end of the window, worst stage and mode | at least 0.1 V | 0.14089 V | slow temp=-20 vdd=1.08 | met on the schematic |
+| lower -3 dB frequency of the input coupling from a 50 ohm source | at most 10 kHz | 7.5391 kHz | fast temp=-20 | met on the schematic |
 
-The table above comes from the CI run of commit adc35c1, when only the integrator was drawn.
-The sampler and the bias reference are now drawn and signed off on their own, but the chain
-still simulates them from their schematics. With both extracted and the offset bench as a
-binary search (commit f001ca1), the offset row read 2.52 mV to 2.58 mV against its 2.5 mV
-limit, so they wait on the offset repair (signoff/pending). The other rows run on that commit
-held (datasheet, Results).
+The integrator's base cascode and cross devices were made four times larger and drawn in
+common centroid with dummies, which took the offset row from 2.489 mV to 1.954 mV and cost about
+2.3 dB of 32 Mb/s gain at the slow corner (doc/failures.rst). The sampler and the bias reference
+are drawn and signed off on their own, but the chain still simulates them from their schematics:
+with the extracted sampler the wake deck's operating point fails at the slow corner, and the
+rshunt that mends it hides the bias start-up fault (signoff/pending).
 
 Each drawn block has a configuration of its own, of kind analog, with the three corners. Each
 checks zero DRC errors in the kit's KLayout deck, an LVS match, and one row on the extracted
-block. All three ended SIGNOFF PASS in the clean-clone run of commit f001ca1 (`bash .ci/run`).
+block. All three ended SIGNOFF PASS in the clean-clone run of commit beeea38 (`bash .ci/run`).
 
 | Configuration | Row on the block alone | Worst |
 |---|---|---|
-| `signoff/rx_integrator.toml` | one-stage gain at 32 Mb/s, at least 10 dB | 11.50 dB at the slow corner, 1.08 V, -20 C (CI run of commit adc35c1) |
+| `signoff/rx_integrator.toml` | one-stage gain at 32 Mb/s, at least 10 dB | 10.37 dB at the slow corner, 1.08 V, 85 C |
 | `signoff/rx_sampler.toml` | clock rise to a settled decision at +-1 mV, at most 15 ns | 3.16 ns at the slow corner, 1.08 V, -20 C |
 | `signoff/rx_bias.toml` | start-up to within 5 % after EN and after a supply ramp, at most 150 ns | 134.5 ns at the slow corner, 1.08 V, 85 C |
 
@@ -85,18 +88,23 @@ make typ MODE=fast     # 127-bit PRBS7 at 32 Mb/s at typical: decisions and erro
 make check             # netlists, stimuli, layout, tests, and signoff run on every configuration
 ```
 
-CI took 53 to 56 minutes on 8 cores in the runs of commits 3c34ba7 and adc35c1, over its aim of 30
-minutes, and the 90 offset samples took 61 % of the bench time of the spec rows (9211 of 14978
-s). The present commit was not run in CI before it was written. Times are wall-clock on 8 cores.
-Those marked CI are the bench times of the CI run of commit adc35c1, where eight runs shared the
-cores. The others were timed on their own unless the row says otherwise.
+A clean clone of commit beeea38 ran `bash .ci/run` in 69 min 38 s on 8 cores, over its aim of 30
+minutes, and ended SIGNOFF FAIL on one fault entry whose verdict had changed with the integrator
+(doc/failures.rst, Start-up fault caught by the other wake row); signoff/pending now lists it,
+and no full CI run has been made since that change. `make typ MODE=slow` and the tests took about
+4 minutes, the block configurations about 12 minutes on two cores beside the macro's run, the
+macro's spec rows 2436 s (the 90 offset samples among them, now about 30 % shorter because each
+staircase stops three bits after the change) and its fault entries 1496 s after them, most of
+it in the six wake runs of the two start-up entries. Times are wall-clock on 8 cores. Those
+marked CI are bench times of a CI run, where several runs shared the cores. The others were
+timed on their own unless the row says otherwise.
 
 | Target | What it runs | Time |
 |---|---|---|
 | `make netlists` | the xschem netlists, and rx_ctrl synthesized by the stock flow and written as SPICE | 7 s |
 | `make typ MODE=fast` or `MODE=slow` | the whole chain at typical, with its decisions and errors | 10 min fast, 2 min 40 s slow (CI) |
 | `make corners` | the same at every corner, in parallel | 11 min fast, 3 min 20 s slow (CI) |
-| `make noise` | the .noise estimates of S1 in both windows, printed as estimates | 3 s once built; 55 s in a fresh clone, netlists, layouts and venv included |
+| `make noise` | the .noise estimates of S1 in both windows, printed as estimates | 3 s once built; 29 s in a fresh clone of commit beeea38, netlists, layouts and venv included |
 | `make layout` | the Magic scripts of the integrator, the bias reference and the sampler, into build/layout | 40 s |
 | `make extract` | Magic and netgen through `signoff extract`, then the one-stage gain and the chain's gain and common mode at tt on the extracted integrator | 1 min 20 s (while CI faults ran) |
 | `make model` | the model bench at tt (fit, gain against the transistors, 3 million bits), then the error rate against amplitude into doc/model_ber.png | 7 min 40 s in a clean clone, venv and netlists included, while CI ran on the other cores |
@@ -104,9 +112,9 @@ cores. The others were timed on their own unless the row says otherwise.
 | `make flow` | rx_ctrl through the stock OpenROAD flow, routed and timed at both corners, into build/flow | 50 s (CI, 2 cores) |
 | `make window` | the integration window at the slow corner, 1.08 V, -20 C | 1 min (while CI faults ran) |
 | `make crossings` | each block's shortest bench at the process and passive crossings, outside CI | 6 min 50 s on commit 976acd4, before the control logic; not timed since |
-| `make mismatch` | the loop bench balanced at each sample's trip point over 30 mismatch samples at the slow and fast corners, and a second draw (seed 2) of the offset row at the fast corner, outside CI | not timed whole |
+| `make mismatch` | the loop bench balanced at each sample's trip point over 30 mismatch samples at the slow and fast corners, and a second draw (seed 2) of the offset row at the slow corner, outside CI | not timed whole |
 | `make test` | the tests of the measurement and fitting package | 35 s |
-| `make check` | everything that CI runs but `make typ MODE=slow` | 53 min to 56 min (`bash .ci/run`, commits 3c34ba7 and adc35c1) |
+| `make check` | everything that CI runs but `make typ MODE=slow`; the block configurations run on two cores beside the macro's | about 65 min (`bash .ci/run`, commit beeea38) |
 
 The project needs `signoff`, the sign-off command installed on this machine, together with
 ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts
