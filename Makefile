@@ -131,18 +131,18 @@ build/ctrl/rx_ctrl.spice: build/ctrl/rx_ctrl.v volleyrx/gates.py | $(VENV)/bin/p
 	python3 -m volleyrx gates $< --cells $(KIT_CELLS) --top rx_ctrl --out $@
 
 # stimuli, bit 0 at the first clock rise that the bench reads
-build/stim/chain_fast.inc: $(wildcard volleyrx/*.py) | $(VENV)/bin/python
+build/stim/chain_fast.inc: Makefile $(wildcard volleyrx/*.py) | $(VENV)/bin/python
 	@mkdir -p build/stim
 	python3 -m volleyrx stimulus --pattern prbs7 --period 31.25e-9 --clk0 625e-9 --amplitude 10e-3 --rise 1e-9 --out $@
 
-build/stim/chain_slow.inc: $(wildcard volleyrx/*.py) | $(VENV)/bin/python
+build/stim/chain_slow.inc: Makefile $(wildcard volleyrx/*.py) | $(VENV)/bin/python
 	@mkdir -p build/stim
 	python3 -m volleyrx stimulus --pattern slow --period 250e-9 --clk0 1000e-9 --amplitude 10e-3 --rise 1e-9 --out $@
 
-build/stim/wake.inc: $(wildcard volleyrx/*.py) | $(VENV)/bin/python
+build/stim/wake.inc: Makefile $(wildcard volleyrx/*.py) | $(VENV)/bin/python
 	@mkdir -p build/stim
-	python3 -m volleyrx stimulus --pattern wake --bits 34 --period 31.25e-9 --clk0 31.25e-9 --amplitude 10e-3 --rise 1e-9 --node fast --out build/stim/wake_fast.inc
-	python3 -m volleyrx stimulus --pattern wake --bits 13 --period 250e-9 --clk0 250e-9 --amplitude 10e-3 --rise 1e-9 --node slow --out build/stim/wake_slow.inc
+	python3 -m volleyrx stimulus --pattern wake --bits 30 --period 31.25e-9 --clk0 31.25e-9 --amplitude 10e-3 --rise 1e-9 --node fast --out build/stim/wake_fast.inc
+	python3 -m volleyrx stimulus --pattern wake --bits 10 --period 250e-9 --clk0 250e-9 --amplitude 10e-3 --rise 1e-9 --node slow --out build/stim/wake_slow.inc
 	cat build/stim/wake_fast.inc build/stim/wake_slow.inc > $@
 
 $(VENV)/bin/python: requirements.txt

@@ -4,6 +4,12 @@ volley_rx whole chain at 32 Mb/s
 .include $ROOT/spice/volley_rx.spice
 .include $ROOT/build/stim/chain_fast.inc
 
+* the decisions are the figure, so the truncation-error factor trtol is 50 here, against
+* ngspice's 7, and the largest step is set from the S1 window (14.1 ns, at least 14 steps in it)
+* rather than from the print step; reltol stays at the configuration's 1e-4 (failures note,
+* Solver settings by bench)
+.option trtol=50
+
 .param per=31.25n
 .param tstop={20*per + 128.5*per}
 .csparam tstop={tstop}
@@ -27,7 +33,7 @@ xload dout_b dout vdd 0 sg13g2_inv_1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(dout)
-tran 0.5n $&tstop
+tran 0.5n $&tstop 0 1n
 wrdata chain.txt v(clk) v(dout)
 .endc
 

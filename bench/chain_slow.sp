@@ -4,6 +4,12 @@ volley_rx whole chain at 4 Mb/s
 .include $ROOT/spice/volley_rx.spice
 .include $ROOT/build/stim/chain_slow.inc
 
+* the decisions are the figure, so the truncation-error factor trtol is 50 here, against
+* ngspice's 7, and the largest step is set from the S1 window (123.5 ns, at least 30 steps in it)
+* rather than from the print step; reltol stays at the configuration's 1e-4 (failures note,
+* Solver settings by bench)
+.option trtol=50
+
 .param per=250n
 .param tstop={4*per + 33.5*per}
 .csparam tstop={tstop}
@@ -27,7 +33,7 @@ xload dout_b dout vdd 0 sg13g2_inv_1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(dout)
-tran 2n $&tstop
+tran 2n $&tstop 0 4n
 wrdata chain.txt v(clk) v(dout)
 .endc
 

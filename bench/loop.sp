@@ -8,6 +8,10 @@ volley_rx cross-coupled loop gain
 .include $NETLIST
 .include $TOP
 
+* the truncation-error factor trtol is 20 here, against ngspice's 7; reltol stays at the
+* configuration's 1e-4 (failures note, Solver settings by bench)
+.option trtol=20
+
 .param per=31.25n mode=1 vid=0
 .param tclk0={ceil(400n/per)*per}
 .csparam per={per} tclk0={tclk0}

@@ -4,13 +4,25 @@ volley_rx input-referred offset
 * decision is read at the sampler's output Q at the clock fall, where rx_ctrl captures it.
 * A staircase rather than a search, because S1 keeps about 9 % of the previous bit's input
 * in its next window, and a step of one level keeps that share alike for every sample. The
-* run stops once the decisions have changed.
+* run stops once the decisions have changed. The 4 Mb/s staircase starts six levels (4.5 mV)
+* below the level at which the 32 Mb/s decisions changed, on the same grid of levels, because
+* the two trips of one sample lay within 2.25 mV of each other on 12 samples at tt and slow;
+* one whose first level does not decide 0 is run again six levels lower. At 4 Mb/s a level lasts 250 ns, and the
+* input coupling (RS CC1 = 24 us) loses the staircase's mean as it climbs: estimated from the
+* mean level and its time, that droop moved the trip by about -0.5 mV when the staircase
+* started at -9 mV, and by about -0.15 mV from six levels below the trip.
 
 .include $ROOT/spice/volley_rx.spice
 
+* the configuration's reltol of 1e-4 stays, because it sets Newton's convergence that mended
+* the stalls at the input MIM; the truncation-error factor trtol goes from ngspice's 7 to 20,
+* which gave the same trip on every one of 12 samples at tt and slow in both modes, and 50,
+* which moved five of 24 trips by one level, does not (failures note, Solver settings by bench)
+.option trtol=20
+
 .param per=31.25n mode=1
 .param tclk0={ceil(400n/per)*per} first=-9m step=0.75m edge=1n
-.csparam per={per} tclk0={tclk0} vdd_cs={vdd}
+.csparam per={per} tclk0={tclk0} vdd_cs={vdd} bottom_cs={first} lsb_cs={step}
 
 vdd vdd 0 {vdd}
 ven en 0 pwl(0 0 5n 0 5.5n {vdd})
@@ -63,11 +75,15 @@ set wr_singlescale
 set wr_vecnames
 let mode_step = 0.5n
 let pass = 0
+* the lowest level of the staircase, and the first level of the 4 Mb/s one
+set bottom = "$&bottom_cs"
+set first_slow = "$&bottom_cs"
 
 while pass < 2
   if pass = 1
     alterparam per=250n
     alterparam mode=0
+    alterparam first = $first_slow
     reset
     * 1 ns steps: one mismatch sample stalled at rxp with a timestep too small at 2 ns
     let mode_step = 1n
@@ -98,23 +114,42 @@ while pass < 2
     if zeros > 0 & ones >= 3
       break
     end
+    * a 4 Mb/s staircase above the bottom whose first level does not decide 0 is run again
+    if pass = 1 & zeros = 0 & $first_slow > $bottom
+      break
+    end
     if step < 25
       let tread = tread + per
       stop when time > $&tread
       resume
     end
   end
-  if step = 25
-    resume
-  end
 
-  let vin = v(stim_p) - v(stim_n)
-  if pass = 0
-    wrdata offset_fast.txt v(clk) v(q) vin
+  if pass = 1 & zeros = 0 & $first_slow > $bottom
+    * six levels lower, or from the bottom
+    let first_slow_v = $first_slow - 6*lsb_cs
+    if first_slow_v < $bottom
+      let first_slow_v = $bottom
+    end
+    echo "4 Mb/s staircase from $first_slow V decided no 0 first: run again six levels lower"
+    set first_slow = "$&first_slow_v"
   else
-    wrdata offset_slow.txt v(clk) v(q) vin
+    if step = 25
+      resume
+    end
+    let vin = v(stim_p) - v(stim_n)
+    if pass = 0
+      wrdata offset_fast.txt v(clk) v(q) vin
+      * the 4 Mb/s staircase starts six levels below the first of the three ones
+      if zeros > 0 & ones >= 3 & step > 9
+        let first_slow_v = bottom_cs + (step - 9)*lsb_cs
+        set first_slow = "$&first_slow_v"
+      end
+    else
+      wrdata offset_slow.txt v(clk) v(q) vin
+    end
+    let pass = pass + 1
   end
-  let pass = pass + 1
 end
 .endc
 

@@ -7,6 +7,10 @@ volley_rx trip point without mismatch
 
 .include $ROOT/spice/volley_rx.spice
 
+* the truncation-error factor trtol is 20 here, against ngspice's 7; reltol stays at the
+* configuration's 1e-4 (failures note, Solver settings by bench)
+.option trtol=20
+
 .param per=31.25n mode=1
 .param tclk0={ceil(400n/per)*per}
 .csparam per={per} tclk0={tclk0} vdd_cs={vdd}

@@ -3,17 +3,21 @@ volley_rx wake-up
 * which gives the longest wait for READY, and just ahead of one, which gives the bias the least
 * time before READY, because the window that follows is the first full one. READY comes
 * about 26 periods into a record at 32 Mb/s and 5 at 4 Mb/s, so each record runs on for
-* 8 decisions under READY.
-* The maximum steps are 0.25 ns and 0.5 ns, because the 55 mohm in series with the
-* kit's MIM stalled the input coupling with a timestep too small in a start-up fault run.
+* 4 decisions under READY at 32 Mb/s (bits 24 to 27, 0101) and 5 at 4 Mb/s (bits 3 to 7,
+* 11110), so that both values are judged in both modes.
+* The maximum steps are 0.5 ns at 32 Mb/s and 2 ns at 4 Mb/s, at least 28 steps in each S1
+* window; the tolerances below carry the start-up fault runs through the input MIM (55 mohm
+* in series), where 0.25 ns and 0.5 ns once did.
 
 .include $ROOT/spice/volley_rx.spice
 .include $ROOT/build/stim/wake.inc
 
 * abstol and vntol a decade below the defaults, because the bias leaves its zero-current state
 * on picoampere currents; at the defaults a start-up fault run at the slow corner stalled at the
-* input MIM with a timestep too small
-.option abstol=1e-13 vntol=1e-7
+* input MIM with a timestep too small. reltol is 1e-3 here, against the configuration's 1e-4:
+* both rows read within 0.02 ns of it at every corner, and the start-up fault entries gave the
+* same verdicts at every corner (failures note, Solver settings by bench)
+.option abstol=1e-13 vntol=1e-7 reltol=1e-3
 
 .param per=31.25n mode=1 phase=0.5n
 .param ten={2*per + phase}
@@ -48,15 +52,15 @@ set wr_vecnames
 alterparam phase=0.5n
 reset
 save v(clk) v(dout) v(ready)
-let tstop = 34.5*per
-tran 0.5n $&tstop 0 0.25n
+let tstop = 30.5*per
+tran 0.5n $&tstop 0 0.5n
 wrdata wake_fast_1.txt v(clk) v(dout) v(ready)
 
 alterparam phase=30.5n
 reset
 save v(clk) v(dout) v(ready)
-let tstop = 34.5*per
-tran 0.5n $&tstop 0 0.25n
+let tstop = 30.5*per
+tran 0.5n $&tstop 0 0.5n
 wrdata wake_fast_2.txt v(clk) v(dout) v(ready)
 
 * slow mode
@@ -65,15 +69,15 @@ alterparam mode=0
 alterparam phase=0.5n
 reset
 save v(clk) v(dout) v(ready)
-let tstop = 13.5*per
-tran 2n $&tstop 0 0.5n
+let tstop = 10.5*per
+tran 2n $&tstop 0 2n
 wrdata wake_slow_1.txt v(clk) v(dout) v(ready)
 
 alterparam phase=249n
 reset
 save v(clk) v(dout) v(ready)
-let tstop = 13.5*per
-tran 2n $&tstop 0 0.5n
+let tstop = 10.5*per
+tran 2n $&tstop 0 2n
 wrdata wake_slow_2.txt v(clk) v(dout) v(ready)
 .endc
 

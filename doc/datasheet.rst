@@ -1121,11 +1121,13 @@ rx_ctrl's flop input, because the gate netlist more than doubles the cost of eve
        in the netlist of the run and writes the probes.
    * - offset
      - fast_mv, slow_mv, input_mv
-     - A staircase from -9 mV to +9 mV in 0.75 mV steps, one step a bit, in both modes with the
-       same mismatch draw; each decision is read on the sampler's output Q at the clock fall,
-       where rx_ctrl captures it; the midpoint of the two levels at which the decisions change,
-       and the one of larger magnitude as input_mv. 99 when the decisions do not change once.
-       Each mode's run stops three bits after the decisions have changed.
+     - A staircase in 0.75 mV steps, one step a bit, in both modes with the same mismatch
+       draw: at 32 Mb/s from -9 mV, at 4 Mb/s from six levels below the level at which the
+       32 Mb/s decisions changed, on the same grid, and from six levels lower again if its first
+       level does not decide 0. Each decision is read on the sampler's output Q at the clock
+       fall, where rx_ctrl captures it; the midpoint of the two levels at which the decisions
+       change, and the one of larger magnitude as input_mv. 99 when the decisions do not change
+       once. Each mode's run stops three bits after the decisions have changed.
    * - trip
      - fast_mv, slow_mv
      - The chain without mismatch, in both modes: a binary search of eight probes from -12 mV
@@ -1149,7 +1151,7 @@ rx_ctrl's flop input, because the gate netlist more than doubles the cost of eve
      - The whole macro, EN raised 0.5 ns after a clock rise and about 0.6 ns ahead of one, the
        bias starting from zero; the time from EN to the rise of READY, the worse of the two.
        1e9 unless READY is low before EN, rises once and stays high, and every decision under
-       it (at least 8) is right.
+       it (at least 4 at 32 Mb/s and 5 at 4 Mb/s, both values in each) is right.
    * - supply
      - fast_ua, slow_ua
      - Mean supply current over 16 periods with alternating 10 mV bits.

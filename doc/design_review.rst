@@ -202,7 +202,8 @@ Findings
        sampler's output Q loaded by a kit inverter in place of rx_ctrl's flop input. The offset
        bench reads Q at the clock fall, where rx_ctrl captures it. The benches of the macro's
        function and supply (chain_fast, chain_slow, wake, supply, sleep, pins) instantiate the
-       whole macro. The wake bench runs two EN phases a mode and 8 decisions under READY.
+       whole macro. The wake bench runs two EN phases a mode and 8 decisions under READY (now 4
+       at 32 Mb/s and 5 at 4 Mb/s, failures note, Solver settings by bench).
      - Every row of the datasheet's results. Two offset samples at tt (``signoff sim offset
        --samples 2``) read Q at the fall to the same values as DOUT gave in the CI run of
        commit 2a5cef4 (-0.375 and 1.875 mV at 32 Mb/s, -2.625 and -1.125 mV at 4 Mb/s).

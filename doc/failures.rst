@@ -407,3 +407,71 @@ and met wake_fast at every corner. On the repaired integrator it meets wake_slow
 where a decision under READY at 32 Mb/s is wrong (clean-clone CI run of commit beeea38). Both
 entries stay, and the one that is not caught is listed in signoff/pending.
 
+
+CI over its time
+----------------
+A clean clone of commit a154858 ran ``bash .ci/run`` green in 124 minutes on 8 cores, past CI's
+limit of 120 minutes, where the same commit had taken 69 min 38 s before. Every bench ran at
+reltol 1e-4, ten times ngspice's default, from the configuration. In a run of the gain bench at
+tt, 1.08 V, 85 C, ngspice spent 14.4 s of its 15.5 s in the 4 Mb/s transient loading the
+device matrix, so the cost of a bench is the count of its time points and Newton iterations,
+most of them at clock edges: about 2 s a clock period of rx_front at tt. The first measurements,
+each ``signoff sim`` of one bench on one corner, gave 81 s for an offset sample, 625 s for the
+wake bench and 750 s for chain_fast at tt. The next note gives what was changed.
+
+Solver settings by bench
+------------------------
+The configuration keeps method=gear reltol=1e-4 rshunt=1e12, because reltol also sets Newton's
+convergence, which carried the runs through the stalls at the input MIM. Each bench now sets
+its own truncation control in its deck, and each setting was compared with the old one on the
+same runs (``signoff sim`` of the bench, old deck on a worktree of commit a154858, new deck on
+the change):
+
+- gain and model, levels, loop, trip and supply: trtol 20 against ngspice's 7. Gain at tt and at
+  the slow corner, four crossings each: every figure within 0.011 dB (30.180 to 30.169 dB at
+  tt, 1.08 V, 85 C, the largest move), every common mode within 0.23 mV, 33 s a run against
+  44 s. At tt: supply 46.418 uA against 46.485 uA and 11.150 uA against 11.177 uA, loop gain
+  0.77319 against 0.77315, cascode headroom 0.37400 V against 0.37391 V, cross tail 0.19152 V
+  both, trip points -0.14062 mV and -0.42188 mV both, model_gain 0.031 dB against 0.030 dB.
+- offset: trtol 20. Six samples at tt and six at the slow corner gave the same trip in both modes
+  on all 24 (64 s a sample against 81 s). trtol 50 moved 5 of the 24 trips by one level
+  (0.75 mV) and reltol 1e-3 moved 6, so neither is used for this row.
+- chain_fast and chain_slow: trtol 50, and largest steps of 1 ns and 4 ns from the S1 windows,
+  where the print step had set 0.5 ns and 2 ns. The same decisions as before at tt, all 127 and
+  all 32 right, in 323 s against 750 s and 102 s against 190 s.
+- wake: reltol 1e-3 in its deck, with its abstol of 1e-13 and vntol of 1e-7, and largest steps
+  of 0.5 ns and 2 ns where 0.25 ns and 0.5 ns had been set. Both rows gave 765.508 ns and
+  874.883 ns at tt as before, 765.74 ns and 875.11 ns at the slow corner (765.72 ns and 875.1 ns
+  in the CI run of commit beeea38) and 765.39 ns and 874.76 ns at the fast corner. On the
+  start-up fault patch it gave the verdicts of signoff/pending at every corner: wake_fast failed
+  at the slow corner and wake_slow met at all three (874.88 ns, 875.11 ns, 874.76 ns). trtol 50
+  in the same deck also failed wake_slow at the slow corner under the fault, so that fault's
+  verdict rests on the solver's truncation control, and it is not used.
+
+Two tries were dropped. A larger step limit at reltol 1e-4 (2 ns in the gain bench's 32 Mb/s
+transient) was 19 % slower and moved the gain by 0.018 dB, because the truncation error set the
+steps there, not the print step. Holding the clock low until four periods before the offset
+staircase, to save the clock edges of the lead, left one sample at the slow corner whose
+decisions changed twice at 32 Mb/s, so that it read 99.
+
+Offset staircase at 4 Mb/s from the 32 Mb/s trip
+------------------------------------------------
+The 4 Mb/s staircase now starts six levels below the level at which the 32 Mb/s decisions
+changed, on the same grid, and runs again six levels lower when its first level does not
+decide 0. On the six samples at tt and six at the slow corner above, every 32 Mb/s trip stayed
+and 8 of the 12 trips at 4 Mb/s moved up by one level (0.75 mV), none down: a level lasts
+250 ns at 4 Mb/s, and the input coupling (RS CC1 = 24 us) loses the staircase's mean while it
+climbs. From -9 mV that droop, estimated from the mean level and its time, had moved the trip
+by about -0.5 mV by the time it was reached; from six levels below it the estimate is about
+-0.15 mV. The offset row's sigma takes the spread of the samples, which the droop shifted
+nearly alike; its figures with the new staircase stand in the README beside the old ones. A
+sample took 46 s at tt and the slow corner against 81 s with both changes.
+
+Wake records shortened
+----------------------
+Each start-up fault entry reruns the wake deck at every corner, one corner after another. The
+records now run on for 4 decisions under READY at 32 Mb/s (bits 24 to 27, 0101) and 5 at
+4 Mb/s (bits 3 to 7, 11110) where they ran for 8, so that each mode still judges both values.
+The wake deck took 196 s at tt against 625 s, with the same figures, and the start-up fault
+verdicts at all three corners were those of the longer records: at the slow corner the first
+wrong decision under READY at 32 Mb/s is the second.

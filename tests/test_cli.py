@@ -108,6 +108,23 @@ def test_wake_failing_value(tmp_path):
     assert figures(result.stdout) == {"slow_ns": 1e9}
 
 
+def test_wake_decisions_under_ready(tmp_path):
+    # a record that ends with four decisions under READY: enough for four, not for the default
+    path = tmp_path / "wake.txt"
+    bits = wake_pattern(40)
+    time, clk, dout, ready = wake_record(bits)
+    keep = time <= CLK0 + 35.25 * PERIOD
+    write_record(path, (time[keep], clk[keep], dout[keep], ready[keep]), WAKE_HEADER)
+    words = ("wake", path, "--pattern", "wake", "--bits", 40, "--vdd", VDD, "--en", CLK0,
+             "--name", "fast_ns")
+    four = run(*words, "--decisions", 4)
+    assert four.returncode == 0, four.stderr
+    assert figures(four.stdout)["fast_ns"] < 1e9
+    five = run(*words, "--decisions", 5)
+    assert figures(five.stdout) == {"fast_ns": 1e9}
+    assert figures(run(*words).stdout) == {"fast_ns": 1e9}
+
+
 def test_wake_needs_ready(tmp_path):
     path = tmp_path / "wake.txt"
     write_record(path, record(wake_pattern(200)))

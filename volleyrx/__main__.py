@@ -50,7 +50,7 @@ def run_wake(arguments, argv):
         picked, _ = decisions.count_errors(time, clk, dout, bits, arguments.vdd,
                                            arguments.latency)
         values.append(decisions.wake_ns(time, clk, dout, ready, bits, arguments.vdd, en_time,
-                                        arguments.latency))
+                                        arguments.latency, arguments.decisions))
         print(f"decisions: {decisions.format_decisions(picked)} (EN at {en_time * 1e9:.4g} ns,"
               f" {values[-1]:.6g} ns)")
     figure(arguments.name, max(values))
@@ -222,6 +222,8 @@ def parser():
     command.add_argument("--vdd", type=positive, required=True)
     command.add_argument("--en", type=float, nargs="+", required=True)
     command.add_argument("--latency", type=at_least_one, default=2)
+    command.add_argument("--decisions", type=at_least_one, default=decisions.WAKE_DECISIONS,
+                         help="decisions under READY that the record must hold")
     command.add_argument("--name", required=True)
     command.set_defaults(run=run_wake)
 

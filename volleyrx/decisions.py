@@ -47,8 +47,11 @@ def count_errors(time, clk, dout, bits, vdd, latency=2, start=0.0):
     return picked, errors
 
 
-def wake_ns(time, clk, dout, ready, bits, vdd, en_time, latency=2):
-    """EN to the rise of READY, or WAKE_FAIL unless every decision under READY is right."""
+def wake_ns(time, clk, dout, ready, bits, vdd, en_time, latency=2, needed=WAKE_DECISIONS):
+    """EN to the rise of READY, or WAKE_FAIL unless every decision under READY is right.
+
+    The record must hold at least `needed` decisions under READY, each one right.
+    """
     rises, decisions = read_decisions(time, clk, dout, vdd)
     flags = decide(time, ready, rises, vdd)
     if any(flag != 0 for rise, flag in zip(rises, flags) if rise < en_time):
@@ -60,7 +63,7 @@ def wake_ns(time, clk, dout, ready, bits, vdd, en_time, latency=2):
     if any(flags[index + latency] is None for index in judged):
         return WAKE_FAIL
     under = [index for index in judged if flags[index + latency] == 1]
-    if len(under) < WAKE_DECISIONS or under != judged[judged.index(under[0]):]:
+    if len(under) < needed or under != judged[judged.index(under[0]):]:
         return WAKE_FAIL
     if any(decisions[index + latency] != bits[index] for index in under):
         return WAKE_FAIL
