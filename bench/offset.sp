@@ -17,8 +17,10 @@ volley_rx input-referred offset
 * the configuration's reltol of 1e-4 stays, because it sets Newton's convergence that mended
 * the stalls at the input MIM; the truncation-error factor trtol goes from ngspice's 7 to 20,
 * which gave the same trip on every one of 12 samples at tt and slow in both modes, and 50,
-* which moved five of 24 trips by one level, does not (failures note, Solver settings by bench)
-.option trtol=20
+* which moved five of 24 trips by one level, does not. abstol and vntol are a decade below the
+* defaults, as in the wake deck: at trtol 20 alone one sample at the slow corner stalled at rxp
+* with a timestep too small during the lead (failures note, Solver settings by bench)
+.option trtol=20 abstol=1e-13 vntol=1e-7
 
 .param per=31.25n mode=1
 .param tclk0={ceil(400n/per)*per} first=-9m step=0.75m edge=1n

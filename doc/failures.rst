@@ -433,9 +433,16 @@ the change):
   44 s. At tt: supply 46.418 uA against 46.485 uA and 11.150 uA against 11.177 uA, loop gain
   0.77319 against 0.77315, cascode headroom 0.37400 V against 0.37391 V, cross tail 0.19152 V
   both, trip points -0.14062 mV and -0.42188 mV both, model_gain 0.031 dB against 0.030 dB.
-- offset: trtol 20. Six samples at tt and six at the slow corner gave the same trip in both modes
-  on all 24 (64 s a sample against 81 s). trtol 50 moved 5 of the 24 trips by one level
-  (0.75 mV) and reltol 1e-3 moved 6, so neither is used for this row.
+- offset: trtol 20, with abstol 1e-13 and vntol 1e-7. At trtol 20 alone, six samples at tt and
+  six at the slow corner gave the same trip in both modes on all 24 (64 s a sample against
+  81 s), but in the clean-clone CI run of commit 79f0f1b sample 16 at the slow corner stopped
+  in its 32 Mb/s lead at 282.5 ns with a timestep too small at rxp, the input MIM's stall. The
+  same sample went through at trtol 7 and 10, at trtol 20 with 0.25 ns steps, and at trtol 20
+  with the wake deck's abstol and vntol, each with the same trips (1.875 mV in both modes), the
+  last in the least time (57 s against 68 s at trtol 7). With those tolerances all 90 samples
+  ran (``signoff sim signoff/volley_rx.toml offset``), and the 89 that the CI run had finished
+  gave the same trips as there. trtol 50 moved 5 of the 24 trips by one level (0.75 mV) and
+  reltol 1e-3 moved 6, so neither is used for this row.
 - chain_fast and chain_slow: trtol 50, and largest steps of 1 ns and 4 ns from the S1 windows,
   where the print step had set 0.5 ns and 2 ns. The same decisions as before at tt, all 127 and
   all 32 right, in 323 s against 750 s and 102 s against 190 s.
