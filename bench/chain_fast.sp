@@ -5,9 +5,9 @@ volley_rx whole chain at 32 Mb/s
 .include $ROOT/build/stim/chain_fast.inc
 
 * the decisions are the figure, so the truncation-error factor trtol is 50 here, against
-* ngspice's 7, and the largest step is set from the S1 window (14.1 ns, at least 14 steps in it)
-* rather than from the print step; reltol stays at the configuration's 1e-4 (failures note,
-* Solver settings by bench)
+* ngspice's 7; reltol stays at the configuration's 1e-4. The largest step stays at the 0.5 ns
+* print step: with 1 ns the run at ss_bcs, 1.08 V, 85 C stopped in its lead with a timestep too
+* small at rxp (failures note, Solver settings by bench)
 .option trtol=50
 
 .param per=31.25n
@@ -33,7 +33,7 @@ xload dout_b dout vdd 0 sg13g2_inv_1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(dout)
-tran 0.5n $&tstop 0 1n
+tran 0.5n $&tstop 0 0.5n
 wrdata chain.txt v(clk) v(dout)
 .endc
 

@@ -5,9 +5,9 @@ volley_rx whole chain at 4 Mb/s
 .include $ROOT/build/stim/chain_slow.inc
 
 * the decisions are the figure, so the truncation-error factor trtol is 50 here, against
-* ngspice's 7, and the largest step is set from the S1 window (123.5 ns, at least 30 steps in it)
-* rather than from the print step; reltol stays at the configuration's 1e-4 (failures note,
-* Solver settings by bench)
+* ngspice's 7; reltol stays at the configuration's 1e-4. The largest step stays at the 2 ns
+* print step, as in the 32 Mb/s deck, where twice the print step stopped a run at one crossing
+* with a timestep too small at rxp (failures note, Solver settings by bench)
 .option trtol=50
 
 .param per=250n
@@ -33,7 +33,7 @@ xload dout_b dout vdd 0 sg13g2_inv_1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(dout)
-tran 2n $&tstop 0 4n
+tran 2n $&tstop 0 2n
 wrdata chain.txt v(clk) v(dout)
 .endc
 

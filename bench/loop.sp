@@ -8,9 +8,9 @@ volley_rx cross-coupled loop gain
 .include $NETLIST
 .include $TOP
 
-* the truncation-error factor trtol is 20 here, against ngspice's 7; reltol stays at the
-* configuration's 1e-4 (failures note, Solver settings by bench)
-.option trtol=20
+* ngspice's truncation-error factor (trtol 7) stays here: at 20, balanced mismatch sample 1 at
+* the slow corner, 1.08 V, -20 C stopped with a timestep too small at rx_clkgen's clock enable
+* (failures note, Solver settings by bench)
 
 .param per=31.25n mode=1 vid=0
 .param tclk0={ceil(400n/per)*per}

@@ -14,13 +14,10 @@ volley_rx input-referred offset
 
 .include $ROOT/spice/volley_rx.spice
 
-* the configuration's reltol of 1e-4 stays, because it sets Newton's convergence that mended
-* the stalls at the input MIM; the truncation-error factor trtol goes from ngspice's 7 to 20,
-* which gave the same trip on every one of 12 samples at tt and slow in both modes, and 50,
-* which moved five of 24 trips by one level, does not. abstol and vntol are a decade below the
-* defaults, as in the wake deck: at trtol 20 alone one sample at the slow corner stalled at rxp
-* with a timestep too small during the lead (failures note, Solver settings by bench)
-.option trtol=20 abstol=1e-13 vntol=1e-7
+* the configuration's solver settings stand here, ngspice's truncation-error factor (trtol 7)
+* among them: at trtol 20, with abstol and vntol a decade below the defaults or without, samples
+* at the slow corner stopped with a timestep too small at rxp or at rx_clkgen's clock enable
+* (failures note, Solver settings by bench)
 
 .param per=31.25n mode=1
 .param tclk0={ceil(400n/per)*per} first=-9m step=0.75m edge=1n

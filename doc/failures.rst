@@ -422,16 +422,17 @@ wake bench and 750 s for chain_fast at tt. The next note gives what was changed.
 Solver settings by bench
 ------------------------
 The configuration keeps method=gear reltol=1e-4 rshunt=1e12, because reltol also sets Newton's
-convergence, which carried the runs through the stalls at the input MIM. Each bench now sets
-its own truncation control in its deck, and each setting was compared with the old one on the
-same runs (``signoff sim`` of the bench, old deck on a worktree of commit a154858, new deck on
+convergence, which carried the runs through the stalls at the input MIM. The gain, levels,
+trip, supply, model, chain and wake benches now set their own truncation control in their decks,
+the offset and loop benches keep the configuration's after trials below, and each setting was
+compared with the old one on the same runs (``signoff sim`` of the bench, old deck on a worktree of commit a154858, new deck on
 the change):
 
-- gain and model, levels, loop, trip and supply: trtol 20 against ngspice's 7. Gain at tt and at
+- gain and model, levels, trip and supply: trtol 20 against ngspice's 7. Gain at tt and at
   the slow corner, four crossings each: every figure within 0.011 dB (30.180 to 30.169 dB at
   tt, 1.08 V, 85 C, the largest move), every common mode within 0.23 mV, 33 s a run against
   44 s. At tt: supply 46.418 uA against 46.485 uA and 11.150 uA against 11.177 uA, loop gain
-  0.77319 against 0.77315, cascode headroom 0.37400 V against 0.37391 V, cross tail 0.19152 V
+  0.77319 against 0.77315 (the loop deck at trtol 20, since returned to 7, below), cascode headroom 0.37400 V against 0.37391 V, cross tail 0.19152 V
   both, trip points -0.14062 mV and -0.42188 mV both, model_gain 0.031 dB against 0.030 dB.
 - offset: trtol 20, with abstol 1e-13 and vntol 1e-7. At trtol 20 alone, six samples at tt and
   six at the slow corner gave the same trip in both modes on all 24 (64 s a sample against
@@ -442,10 +443,32 @@ the change):
   last in the least time (57 s against 68 s at trtol 7). With those tolerances all 90 samples
   ran (``signoff sim signoff/volley_rx.toml offset``), and the 89 that the CI run had finished
   gave the same trips as there. trtol 50 moved 5 of the 24 trips by one level (0.75 mV) and
-  reltol 1e-3 moved 6, so neither is used for this row.
-- chain_fast and chain_slow: trtol 50, and largest steps of 1 ns and 4 ns from the S1 windows,
-  where the print step had set 0.5 ns and 2 ns. The same decisions as before at tt, all 127 and
-  all 32 right, in 323 s against 750 s and 102 s against 190 s.
+  reltol 1e-3 moved 6. Then ``make mismatch`` on commit e5fd28c stopped 2 of the 30 samples of
+  the second draw (seed 2) at the slow corner, each in its 4 Mb/s transient at 126.1 ns with a
+  timestep too small (sample 20003 at rxp, sample 20025 at rx_clkgen's clock enable). Run again
+  from their decks, both stopped with itl4 50 as well, and both went through with 0.25 ns
+  steps (81 s and 87 s), at trtol 10 (63 s and 78 s) and at trtol 7 without the lower abstol
+  and vntol (65 s and 79 s), each with the same trips (1.875 mV and -0.375 mV at 32 and 4 Mb/s
+  for 20003, -0.375 mV and 0.375 mV for 20025). trtol 20 saved a quarter of a sample's time but
+  stops a sample now and then at the slow corner, and trtol 10 saved nothing, so the offset
+  deck is back at the configuration's settings (trtol 7, abstol and vntol at their defaults),
+  the settings that ran the locked draw and the second draw before, and keeps the staircase
+  change of the next note.
+- chain_fast and chain_slow: trtol 50. The same decisions as before at tt, all 127 and all 32
+  right, in 323 s against 750 s and 102 s against 190 s, first with largest steps of 1 ns and
+  4 ns from the S1 windows where the print step had set 0.5 ns and 2 ns. With the 1 ns step,
+  ``make crossings`` on commit e5fd28c stopped chain_fast at ss_bcs, 1.08 V, 85 C in its lead
+  (594.8 ns, timestep too small at rxp), and so did the wake deck's abstol and vntol added to it;
+  the deck of commit a154858 went through there in 578 s, and trtol 50 with the 0.5 ns print
+  step as the largest step in 318 s, with no error. Both chain decks now keep the print step as
+  their largest step: at tt they gave the same 127 and 32 decisions as with the larger steps,
+  in 395 s and 119 s against 416 s and 119 s for the larger steps in ``make typ`` (one run each,
+  with other runs on the machine), so the larger step had bought nothing.
+- loop: back at ngspice's trtol of 7. At trtol 20, ``make mismatch`` on commit e5fd28c stopped
+  on balanced sample 1 at the slow corner, 1.08 V, -20 C (313.9 ns, timestep too small at
+  rx_clkgen's clock enable), where the deck of commit a154858 gave 0.6174 for the same sample.
+  The loop row is a small share of CI (225 s of its runs in the clean-clone CI run of commit
+  e5fd28c).
 - wake: reltol 1e-3 in its deck, with its abstol of 1e-13 and vntol of 1e-7, and largest steps
   of 0.5 ns and 2 ns where 0.25 ns and 0.5 ns had been set. Both rows gave 765.508 ns and
   874.883 ns at tt as before, 765.74 ns and 875.11 ns at the slow corner (765.72 ns and 875.1 ns
@@ -472,7 +495,12 @@ climbs. From -9 mV that droop, estimated from the mean level and its time, had m
 by about -0.5 mV by the time it was reached; from six levels below it the estimate is about
 -0.15 mV. The offset row's sigma takes the spread of the samples, which the droop shifted
 nearly alike; its figures with the new staircase stand in the README beside the old ones. A
-sample took 46 s at tt and the slow corner against 81 s with both changes.
+sample took 46 s at tt and the slow corner against 81 s with this change and trtol 20 together.
+Back at trtol 7, the 30 samples of the second draw (seed 2) at the slow corner took 73 s each
+on average, six at a time (``signoff sim signoff/volley_rx.toml offset --corner slow --samples
+30 --seed 2``), and gave a worse-mode sigma of 2.155 mV, 1.917 mV at 32 Mb/s and 1.794 mV at
+4 Mb/s, against 2.15 mV, 1.92 mV and 1.67 mV with the staircase from -9 mV at 4 Mb/s (commit
+beeea38).
 
 Wake records shortened
 ----------------------
