@@ -946,16 +946,18 @@ at the input that sets S2's cascode sources equal at mid-window, because at zero
 sample's own offset drives S2 off balance and starves one side. The figure is the square root
 of the product of the two sides' gm34/gm56, the gain around the cross-coupled loop, worst over
 both stages and modes. On the integrator after its offset repair it is at most 0.867 at the
-fast corner (sample 26), with no sample above the plan's bound of 0.9, and the balancing inputs
-lie between -2.7 mV and +3.1 mV (``signoff sim sweep/mismatch.toml loop_balanced`` at the fast
-corner, 1.32 V, 85 C, on commit beeea38, integrator extracted, other blocks schematic). Before
-the repair it was at most 0.573 at the slow corner and 0.785 at the fast corner. The slow corner
-has not been rerun since the repair.
+fast corner (sample 26) and at most 0.655 at the slow corner (sample 27), with no sample above
+the plan's bound of 0.9; the balancing inputs lie between -2.9 mV and +3.1 mV (``make mismatch``
+on the decks of commit 7e14f32; integrator
+extracted, other blocks schematic). Before the repair it was at most 0.573 at the slow corner
+and 0.785 at the fast corner.
 
-The second draw of the offset row (``make mismatch``, seed 2, 30 samples at the slow corner,
-the worst corner of the locked draw) gives a worse-mode sigma of 2.15 mV, with 1.92 mV at
-32 Mb/s and 1.67 mV at 4 Mb/s (signoff sim on commit beeea38, staircase bench, integrator
-extracted, sampler and bias schematic). The locked draw gives 1.95 mV there.
+The second draw of the offset row (seed 2, 30 samples at the slow corner, the worst corner of
+the locked draw) gives a worse-mode sigma of 2.155 mV, with 1.917 mV at 32 Mb/s and 1.794 mV at
+4 Mb/s (``signoff sim signoff/volley_rx.toml offset --corner slow --samples 30 --seed 2``, the
+command of ``make mismatch``, decks of commit 7e14f32; integrator extracted,
+sampler and bias schematic). With the 4 Mb/s staircase from -9 mV it gave 2.15 mV, 1.92 mV and
+1.67 mV (commit beeea38). The locked draw's figure stands in the results above.
 
 Layout
 ------

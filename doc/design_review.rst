@@ -258,7 +258,9 @@ Findings
        The worse-mode sigma over the locked 30 samples is at most 1.954 mV (slow corner; 1.64
        and 1.70 mV at tt and fast), and the gain at the slow corner, 1.08 V, 85 C is 25.9 dB at
        32 Mb/s and 31.7 dB at 4 Mb/s (clean-clone CI run of commit beeea38; failures, Offset
-       repair of the integrator). A second draw (seed 2) at the slow corner gives 2.15 mV.
+       repair of the integrator). A second draw (seed 2) at the slow corner gives 2.155 mV
+       (``signoff sim`` on the decks of commit 7e14f32; 2.15 mV with the earlier 4 Mb/s
+       staircase on commit beeea38).
      - Row offset_sigma; the second draw of ``make mismatch`` at the slow corner.
    * - 26
      - The sigma of the mismatch samples hides a trip point that every sample shares, and the
