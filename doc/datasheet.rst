@@ -603,7 +603,10 @@ Results
 -------
 
 Worst value over every corner, crossing and mismatch sample that each row asks for, from ``signoff
-run signoff/volley_rx.toml`` in the CI run of commit beeea38 (``bash .ci/run`` in a fresh clone).
+run signoff/volley_rx.toml`` in the CI run of commit 6ab2a2c (``bash .ci/run`` in a fresh clone);
+the last column is the worst in the CI run of commit beeea38, before the benches took solver
+settings of their own and the 4 Mb/s offset staircase started from the 32 Mb/s trip (failures,
+Solver settings by bench, and Offset staircase at 4 Mb/s from the 32 Mb/s trip).
 S1 and S2 are the drawn integrator, extracted by Magic with its wiring capacitance (capacitance
 only), rx_ctrl is its gate netlist over the kit's transistor-level cells, and the other blocks are
 schematic netlists with estimated wire loads. signoff words every status "on the schematic" in
@@ -619,153 +622,183 @@ trip-point rows are the project's own.
      - Worst
      - Where
      - Status
+     - Worst at commit beeea38
    * - two-stage gain at the end of integration, 32 Mb/s
      - at least 24 dB
-     - 25.945 dB
+     - 25.934 dB
      - slow temp=85 vdd=1.08
      - met on the schematic
+     - 25.945 dB
    * - two-stage gain at the end of integration, 4 Mb/s
      - at least 30 dB
-     - 31.669 dB
+     - 31.663 dB
      - slow temp=85 vdd=1.08
      - met on the schematic
+     - 31.669 dB
    * - second-stage output common mode at the end of integration, 32 Mb/s
      - at least 0.45 V
-     - 0.73933 V
+     - 0.73938 V
      - fast temp=85 vdd=1.08
      - met on the schematic
+     - 0.73933 V
    * - second-stage output common mode at the end of integration, 4 Mb/s
      - at least 0.45 V
-     - 0.69523 V
+     - 0.6953 V
      - fast temp=85 vdd=1.08
      - met on the schematic
+     - 0.69523 V
    * - input-referred offset, untrimmed, fixed-seed mismatch samples
      - at most 2.5 mV
-     - 1.9538 mV
+     - 2.0055 mV
      - slow, sigma of 30 samples
      - met on the schematic
+     - 1.9538 mV
    * - input-referred noise at 32 Mb/s, a .noise estimate weighted by the integration window
      - at most 250 uV rms
      - 237.7 uV rms
      - slow temp=85
      - met on the schematic
+     - 237.7 uV rms
    * - enable to first correct decision at 32 Mb/s, bias starting from zero current
      - at most 1000 ns
-     - 765.72 ns
+     - 765.74 ns
      - slow
      - met on the schematic
+     - 765.72 ns
    * - enable to first correct decision at 4 Mb/s, bias starting from zero current
      - at most 1000 ns
-     - 875.1 ns
+     - 875.11 ns
      - slow
      - met on the schematic
+     - 875.1 ns
    * - supply current at 32 Mb/s
      - at most 300 uA
-     - 46.485 uA
+     - 46.418 uA
      - tt
      - met on the schematic
+     - 46.485 uA
    * - supply current at 4 Mb/s
      - at most 60 uA
-     - 11.177 uA
+     - 11.15 uA
      - tt
      - met on the schematic
+     - 11.177 uA
    * - powered-down supply current with the bias divider on
      - at most 1 uA
      - 0.83081 uA
      - fast temp=85 vdd=1.32
      - met on the schematic
+     - 0.83081 uA
    * - whole chain, 127-bit PRBS7 at 10 mV peak differential, 32 Mb/s, errors including missing decisions
      - at most 0
      - 0
      - tt
      - met on the schematic
+     - 0
    * - whole chain, 127-bit PRBS7 at 10 mV peak differential, 32 Mb/s, every corner
      - at most 0
      - 0
      - tt
      - met on the schematic
+     - 0
    * - whole chain, 32-bit pattern at 10 mV peak differential, 4 Mb/s, every corner
      - at most 0
      - 0
      - tt
      - met on the schematic
+     - 0
    * - stability of the cross-coupled loop, gm34/gm56 at mid-window, worst stage and mode
      - at most 0.9
      - 0.84459
      - fast temp=85 vdd=1.32
      - met on the schematic
+     - 0.84459
    * - beta-multiplier start-up from zero current, after EN and after a supply ramp
      - at most 500 ns
      - 114.22 ns
      - slow
      - met on the schematic
+     - 114.22 ns
    * - two-stage gain of the model against the transistors at the same corner, worst mode
      - at most 1.5 dB
-     - 0.079776 dB
+     - 0.08026 dB
      - slow
      - met on the schematic
+     - 0.079776 dB
    * - model error rate at 6 mV peak differential, 32 Mb/s, 2.5 mV fixed offset and the estimated noise, at least 3 million bits
      - at most 1e-06
      - 3.3333e-07
      - fast
      - met on the schematic (stretch)
+     - 3.3333e-07
    * - self-checking bench of the control logic around the model
      - at most 0
      - 0
      - tt
      - met
+     - 0
    * - reset test in Icarus, outputs after reset that are unknown
      - at most 0
      - 0
      - tt
      - met
+     - 0
    * - routing and DRC violations of the control logic after the stock OpenROAD flow
      - at most 0
      - 0
      - tt
      - met
+     - 0
    * - worst setup and hold slack at the slow corner with a 5 % derate
      - at least 0 ns
      - 0.4105 ns
      - tt
      - met
+     - 0.4105 ns
    * - worst setup and hold slack at the fast corner with a 5 % derate
      - at least 0 ns
      - 0.1428 ns
      - tt
      - met
+     - 0.1428 ns
    * - trip point of the chain without mismatch, 32 Mb/s
      - at least -0.5, at most 0.5 mV
      - -0.14062 mV
      - tt
      - met on the schematic
+     - -0.14062 mV
    * - trip point of the chain without mismatch, 4 Mb/s
      - at least -0.5, at most 0.5 mV
      - -0.42188 mV
      - tt
      - met on the schematic
+     - -0.42188 mV
    * - cascode drain-source voltage at the end of the window, worst stage and mode
      - at least 0.25 V
-     - 0.26458 V
+     - 0.26457 V
      - fast temp=85 vdd=1.08
      - met on the schematic
+     - 0.26458 V
    * - cross-pair tail voltage at the end of the window, worst stage and mode
      - at least 0.1 V
      - 0.14089 V
      - slow temp=-20 vdd=1.08
      - met on the schematic
+     - 0.14089 V
    * - lower -3 dB frequency of the input coupling from a 50 ohm source
      - at most 10 kHz
      - 7.5391 kHz
      - fast temp=-20
      - met on the schematic
+     - 7.5391 kHz
 
 The offset row is the sigma over 30 samples of the larger of the two modes' offsets in each
-sample. Each mode alone gives 1.44, 1.83 and 1.52 mV at 32 Mb/s and 1.35, 1.38 and 1.34 mV at
-4 Mb/s at tt, slow and fast (sample sigma from the post logs of ``signoff sim`` runs of the same
-design). The chain without mismatch trips at -0.14 mV at 32 Mb/s at every corner, and at
--0.42 mV, -0.33 mV and -0.42 mV at 4 Mb/s at tt, slow and fast (trip bench, same CI run); the
-cause of the 4 Mb/s figure has not been looked for, because the row is met.
+sample: 1.679 mV, 2.006 mV and 1.703 mV at tt, slow and fast. Each mode alone gives 1.44, 1.83
+and 1.52 mV at 32 Mb/s and 1.38, 1.43 and 1.47 mV at 4 Mb/s at tt, slow and fast (sample sigma
+from the post logs of the same CI run; 1.35, 1.38 and 1.34 mV at 4 Mb/s with the staircase from
+-9 mV, commit beeea38). The chain without mismatch trips at -0.14 mV at 32 Mb/s at every corner,
+and at -0.42 mV, -0.33 mV and -0.42 mV at 4 Mb/s at tt, slow and fast (trip bench, same CI run);
+the cause of the 4 Mb/s figure has not been looked for, because the row is met.
 
 Figures with the sampler and bias extracted
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -818,15 +851,17 @@ These figures are of the integrator before its offset repair.
 Crossings
 ---------
 
-``make crossings`` ran each block's shortest bench at 1.08 V and both temperature ends, with ss
+``make crossings`` runs each block's shortest bench at 1.08 V and both temperature ends, with ss
 transistors against wcs and bcs passives (slow, ss_bcs) and ff transistors against bcs and wcs
-passives (fast, ff_wcs), on the extracted integrator (``make crossings JOBS=8`` on the design of
-commit 976acd4, 6 min 50 s on 8 cores, before the control logic was added). Every row was
-met. The crossings have not been rerun since: their gain, levels, loop and window benches now run
-on rx_front, whose netlist is the same chain, and their chain_fast ran with the kit flop where
-rx_ctrl now is. The thinnest are the cross tail at
-ss_bcs, -20 C (0.102 V against 0.1 V), the cascode headroom at the fast corner, 85 C (0.262 V
-against 0.25 V) and the 4 Mb/s gain at the slow corner, 85 C (32.08 dB against 30 dB).
+passives (fast, ff_wcs). The figures below are from ``make crossings`` on the decks of commit
+7e14f32 (13 min 31 s on 8 cores, six runs at a time), with the integrator extracted, rx_ctrl as
+its gate netlist in chain_fast and the other blocks schematic. Every row was met. The thinnest
+are the 4 Mb/s gain at the slow corner, 85 C (31.66 dB against 30 dB), the 32 Mb/s gain there
+(25.93 dB against 24 dB), the cascode headroom at the fast corner, 85 C (0.265 V against 0.25 V)
+and the cross tail at ss_bcs, -20 C (0.125 V against 0.1 V). The same target on the decks of
+commit e5fd28c stopped chain_fast at ss_bcs, 85 C with a timestep too small (failures, Solver
+settings by bench); with the loop deck there at trtol 20, every loop figure was within
+0.00004 of those below, and every other figure was the same.
 
 .. list-table::
    :header-rows: 1
@@ -841,86 +876,86 @@ against 0.25 V) and the 4 Mb/s gain at the slow corner, 85 C (32.08 dB against 3
      - ff_wcs, -20 C
      - ff_wcs, 85 C
    * - gain 32 Mb/s (dB)
-     - 28.2
-     - 28.46
-     - 38
-     - 36.92
-     - 33.8
-     - 33.62
-     - 32.86
-     - 32.18
+     - 26.2
+     - 25.93
+     - 36.09
+     - 34.1
+     - 31.87
+     - 30.99
+     - 30.85
+     - 29.43
    * - gain 4 Mb/s (dB)
-     - 32.32
-     - 32.08
-     - 42.35
-     - 42.8
-     - 38.35
-     - 38.35
-     - 36.51
-     - 37.51
+     - 32.85
+     - 31.66
+     - 43.21
+     - 42.94
+     - 38.93
+     - 38.19
+     - 37.36
+     - 37.68
    * - S2 common mode 32 Mb/s (V)
-     - 0.9783
-     - 0.8799
-     - 0.8782
-     - 0.7362
-     - 0.9184
-     - 0.7876
-     - 0.9494
-     - 0.842
+     - 0.9792
+     - 0.8812
+     - 0.8803
+     - 0.7394
+     - 0.9201
+     - 0.7896
+     - 0.9506
+     - 0.844
    * - S2 common mode 4 Mb/s (V)
-     - 0.9445
+     - 0.9446
      - 0.8566
-     - 0.836
-     - 0.694
-     - 0.88
-     - 0.7607
-     - 0.9134
-     - 0.8047
+     - 0.8369
+     - 0.6953
+     - 0.8804
+     - 0.7608
+     - 0.9139
+     - 0.8056
    * - cascode Vds (V)
-     - 0.5238
-     - 0.4633
-     - 0.3657
-     - 0.2622
-     - 0.4683
-     - 0.38
-     - 0.4314
-     - 0.3646
+     - 0.5182
+     - 0.4567
+     - 0.3597
+     - 0.2646
+     - 0.4654
+     - 0.3816
+     - 0.4232
+     - 0.3592
    * - cross tail (V)
-     - 0.1161
-     - 0.1632
-     - 0.2213
-     - 0.2495
-     - 0.1021
-     - 0.1421
-     - 0.2361
-     - 0.2717
+     - 0.1409
+     - 0.1858
+     - 0.2396
+     - 0.2649
+     - 0.125
+     - 0.1627
+     - 0.2568
+     - 0.2872
    * - gm34/gm56
-     - 0.5316
-     - 0.617
-     - 0.6353
-     - 0.7173
-     - 0.5676
-     - 0.6546
-     - 0.5981
-     - 0.6635
+     - 0.5967
+     - 0.6749
+     - 0.6964
+     - 0.794
+     - 0.6337
+     - 0.718
+     - 0.6586
+     - 0.7447
    * - start-up (ns)
      - 114.2
      - 113.4
      - 99.5
      - 95.5
-     - 104.6
+     - 104.1
      - 102.4
      - 109.5
      - 105.5
    * - input corner (kHz)
-     - 5.16
+     - 5.162
+     - 5.061
+     - 7.542
+     - 7.397
+     - 7.551
+     - 7.405
+     - 5.158
      - 5.058
-     - 7.539
-     - 7.391
-     - 7.548
-     - 7.4
-     - 5.156
-     - 5.054
    * - chain errors, 32 Mb/s
      - 0
      - 0
@@ -931,10 +966,10 @@ against 0.25 V) and the 4 Mb/s gain at the slow corner, 85 C (32.08 dB against 3
      - 0
      - 0
 
-The window bench ran at the same crossings. Integration starts within 0.29 ns of INT1, and the
+The window bench ran at the same crossings. Integration starts within 0.27 ns of INT1, and the
 precharge is released 0.07 ns to 0.13 ns before INT1 rises at every crossing. S1's output and
 S2's input common mode move less than 3 mV during the S2 window. The sampler's reset lifts S2's
-outputs 80 mV to 117 mV above VDD at the start of its window, and its kickback lowers S2's common
+outputs 80 mV to 116 mV above VDD at the start of its window, and its kickback lowers S2's common
 mode by 67 mV to 87 mV after each decision.
 
 Mismatch of the loop gain

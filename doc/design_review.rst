@@ -203,7 +203,7 @@ Findings
        bench reads Q at the clock fall, where rx_ctrl captures it. The benches of the macro's
        function and supply (chain_fast, chain_slow, wake, supply, sleep, pins) instantiate the
        whole macro. The wake bench runs two EN phases a mode and 8 decisions under READY (now 4
-       at 32 Mb/s and 5 at 4 Mb/s, failures note, Solver settings by bench).
+       at 32 Mb/s and 5 at 4 Mb/s, failures note, Wake records shortened).
      - Every row of the datasheet's results. Two offset samples at tt (``signoff sim offset
        --samples 2``) read Q at the fall to the same values as DOUT gave in the CI run of
        commit 2a5cef4 (-0.375 and 1.875 mV at 32 Mb/s, -2.625 and -1.125 mV at 4 Mb/s).
@@ -258,7 +258,9 @@ Findings
        The worse-mode sigma over the locked 30 samples is at most 1.954 mV (slow corner; 1.64
        and 1.70 mV at tt and fast), and the gain at the slow corner, 1.08 V, 85 C is 25.9 dB at
        32 Mb/s and 31.7 dB at 4 Mb/s (clean-clone CI run of commit beeea38; failures, Offset
-       repair of the integrator). A second draw (seed 2) at the slow corner gives 2.155 mV
+       repair of the integrator); 2.006 mV (1.679 and 1.703 mV at tt and fast) in the
+       clean-clone CI run of commit 6ab2a2c, with the 4 Mb/s staircase from six levels below
+       the 32 Mb/s trip. A second draw (seed 2) at the slow corner gives 2.155 mV
        (``signoff sim`` on the decks of commit 7e14f32; 2.15 mV with the earlier 4 Mb/s
        staircase on commit beeea38).
      - Row offset_sigma; the second draw of ``make mismatch`` at the slow corner.
@@ -271,8 +273,8 @@ Findings
        previous bit's input in its next window (failures, Offset search misled by the previous
        probe). Project rows offset_systematic_fast and offset_systematic_slow hold it within
        +-0.5 mV at every corner. It reads -0.14 mV at 32 Mb/s at every corner and -0.42 mV,
-       -0.33 mV and -0.42 mV at 4 Mb/s at tt, slow and fast (clean-clone CI run of commit
-       beeea38, integrator extracted, sampler and bias schematic).
+       -0.33 mV and -0.42 mV at 4 Mb/s at tt, slow and fast (clean-clone CI runs of commits
+       beeea38 and 6ab2a2c, integrator extracted, sampler and bias schematic).
      - Rows offset_systematic_fast and offset_systematic_slow; tests/test_search.py.
    * - 27
      - rx_ctrl's window counter kept its clock after READY, although it had stopped counting.

@@ -417,7 +417,21 @@ tt, 1.08 V, 85 C, ngspice spent 14.4 s of its 15.5 s in the 4 Mb/s transient loa
 device matrix, so the cost of a bench is the count of its time points and Newton iterations,
 most of them at clock edges: about 2 s a clock period of rx_front at tt. The first measurements,
 each ``signoff sim`` of one bench on one corner, gave 81 s for an offset sample, 625 s for the
-wake bench and 750 s for chain_fast at tt. The next note gives what was changed.
+wake bench and 750 s for chain_fast at tt. The next notes give what was changed.
+
+With the changes of the next three notes and the offset deck at trtol 20, a clean clone of
+commit e5fd28c ran ``bash .ci/run`` green in 28 min 12 s on 8 cores with 161.6
+processor-minutes (user and system of ``/usr/bin/time``). With the offset and loop decks back
+at trtol 7, a clean clone of commit 6ab2a2c ran it green in 39 min 36 s with 236.2
+processor-minutes, over the budget of 200 processor-minutes that a machine of two cores needs
+to finish within CI's 120 minutes. Of its runs, the 90 offset samples took 7294 s, chain_fast
+1355 s, wake 718 s, gain 585 s, model 467 s and chain_slow 415 s (each run's time from its run
+folder, summed). The machine was slower that day: the gain bench, whose deck is the same in both
+commits, took 585 s over its 12 runs against 415 s, and the wake bench 718 s against 512 s.
+Three tries at the offset bench's share are recorded in the next note (trtol 20, which stopped
+samples at the slow corner; a shorter lead and a clock held low before the staircase, each of
+which left a sample at the slow corner reading 99), and the budget stays listed in
+signoff/pending.
 
 Solver settings by bench
 ------------------------
@@ -478,11 +492,18 @@ the change):
   in the same deck also failed wake_slow at the slow corner under the fault, so that fault's
   verdict rests on the solver's truncation control, and it is not used.
 
-Two tries were dropped. A larger step limit at reltol 1e-4 (2 ns in the gain bench's 32 Mb/s
+Three tries were dropped. A larger step limit at reltol 1e-4 (2 ns in the gain bench's 32 Mb/s
 transient) was 19 % slower and moved the gain by 0.018 dB, because the truncation error set the
 steps there, not the print step. Holding the clock low until four periods before the offset
 staircase, to save the clock edges of the lead, left one sample at the slow corner whose
-decisions changed twice at 32 Mb/s, so that it read 99.
+decisions changed twice at 32 Mb/s, so that it read 99. A 32 Mb/s lead of seven periods
+(218.75 ns) in place of thirteen, to save about a seventh of a sample's time (the lead to the
+first read took 22 s of 64 s in sample 1 at tt, timed in its deck), gave the same trips on
+samples 1 to 6 at tt and on five of six at the slow corner, but sample 2 there decided 1 at
+-9 mV and -8.25 mV, the first two levels, read at 234 ns and 266 ns, and 0 from the third at
+297 ns on, so that it read 99 too (``signoff sim signoff/volley_rx.toml offset --corner slow
+--samples 6`` on commit 6ab2a2c with the lead changed): at the slow corner the chain needs about
+290 ns from EN to decide rightly at -8 mV, and the lead of 406 ns stays.
 
 Offset staircase at 4 Mb/s from the 32 Mb/s trip
 ------------------------------------------------
