@@ -435,6 +435,9 @@ signoff/pending.
 
 Solver settings by bench
 ------------------------
+Every run in this note and the two after it simulated the chain as signoff/volley_rx.toml does:
+the integrator extracted, rx_ctrl as its gate netlist where the macro is simulated, and the
+other blocks from their schematics.
 The configuration keeps method=gear reltol=1e-4 rshunt=1e12, because reltol also sets Newton's
 convergence, which carried the runs through the stalls at the input MIM. The gain, levels,
 trip, supply, model, chain and wake benches now set their own truncation control in their decks,
