@@ -367,6 +367,10 @@ In a window of length T on a differential input v a stage gives
 
 with the effective transconductance Gm, the capacitance C of one output, the current I of one
 side and the lag tau of the differential ramp behind the window start (the cascode-source pole).
+Each window starts from zero: the model keeps nothing of earlier bits, so it leaves out the share
+of each bit that the cascode sources carry into the windows after it (S1 keeps about 9 % of the
+previous bit's input in its next window, schematic at tt; failures, Offset search misled by the
+previous probe).
 S1 integrates the input less the high-pass of the input coupling (corner FHP, mid-band ratio
 KIN), plus the input-referred offset VOS_IN and a Gaussian noise sample of VN_IN rms for each
 window from a fixed seed. S2 integrates S1's held output times the coupling ratio KC. The
@@ -585,12 +589,18 @@ baseline wander sets the slow fall of the error rate between 3.5 mV and 5 mV in 
 where the Gaussian noise alone (about 0.18 mV rms) would give no error: a line code with a bounded
 running disparity would remove it.
 
+This error rate is the model's alone, not the receiver's. The transistor chain at the fast corner,
+with a fixed 2.5 mV input offset and a 6 mV PRBS7 at 32 Mb/s, decides bits wrong after runs of
+the other sign without any noise, so the circuit does not meet the stretch row. No bench of this
+project runs that case, so CI does not show it.
+
 .. image:: model_ber.png
 
 Error rate of the model against input amplitude at 32 Mb/s with the fitted parameters of tt,
 VOS_IN = 2.5 mV and VN_IN of the tt noise estimate, 1 million bits a point (``make model``, here
 from the tt parameters of the CI run of commit adc35c1). A point with no error is drawn at one
-over its bit count.
+over its bit count. The curve is the model's, which keeps nothing of earlier bits; the transistor
+chain at the fast corner decides bits wrong at 6 mV with a 2.5 mV offset, without noise.
 
 With the mode inverters of rx_clkgen crossed (fault mode_swapped, so FAST follows the inverse of
 MODE), the model bench's fit of S1 at 32 Mb/s (``signoff sim signoff/volley_rx.toml model --corner
@@ -729,7 +739,7 @@ trip-point rows are the project's own.
      - at most 1e-06
      - 3.3333e-07
      - fast
-     - met on the schematic (stretch)
+     - met by the model only (stretch)
      - 3.3333e-07
    * - self-checking bench of the control logic around the model
      - at most 0

@@ -285,6 +285,12 @@ Findings
        the same compare. The netlist has 27 cells where it had 31.
      - Rows logic_bench and logic_reset; bench supply_split (datasheet, section Supply
        current).
+   * - 28
+     - The model starts each window from zero and omits earlier bits' share at the cascode
+       sources; the transistor chain fails the stretch row's condition at the fast corner.
+     - Misleading datasheet figure.
+     - Rate stated as the model's alone.
+     - None.
 
 Changes to the plan
 -------------------

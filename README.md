@@ -55,7 +55,7 @@ items are listed in signoff/pending.
 | stability of the cross-coupled loop, gm34/gm56 at mid-window, worst stage and mode | at most 0.9 | 0.84459 | fast temp=85 vdd=1.32 | met on the schematic | 0.84459 |
 | beta-multiplier start-up from zero current, after EN and after a supply ramp | at most 500 ns | 114.22 ns | slow | met on the schematic | 114.22 ns |
 | two-stage gain of the model against the transistors at the same corner, worst mode | at most 1.5 dB | 0.08026 dB | slow | met on the schematic | 0.079776 dB |
-| model error rate at 6 mV peak differential, 32 Mb/s, 2.5 mV fixed offset and the estimated noise, at least 3 million bits | at most 1e-06 | 3.3333e-07 | fast | met on the schematic (stretch) | 3.3333e-07 |
+| model error rate at 6 mV peak differential, 32 Mb/s, 2.5 mV fixed offset and the estimated noise, at least 3 million bits | at most 1e-06 | 3.3333e-07 | fast | met by the model only (stretch) | 3.3333e-07 |
 | self-checking bench of the control logic around the model | at most 0 | 0 | tt | met | 0 |
 | reset test in Icarus, outputs after reset that are unknown | at most 0 | 0 | tt | met | 0 |
 | routing and DRC violations of the control logic after the stock OpenROAD flow | at most 0 | 0 | tt | met | 0 |
@@ -66,6 +66,13 @@ items are listed in signoff/pending.
 | cascode drain-source voltage at the end of the window, worst stage and mode | at least 0.25 V | 0.26457 V | fast temp=85 vdd=1.08 | met on the schematic | 0.26458 V |
 | cross-pair tail voltage at the end of the window, worst stage and mode | at least 0.1 V | 0.14089 V | slow temp=-20 vdd=1.08 | met on the schematic | 0.14089 V |
 | lower -3 dB frequency of the input coupling from a 50 ohm source | at most 10 kHz | 7.5391 kHz | fast temp=-20 | met on the schematic | 7.5391 kHz |
+
+The error-rate row is met by the model only. The model has no memory of earlier bits: each of
+its windows starts from zero, while in the circuit the cascode sources carry part of each bit
+into the windows after it (doc/failures.rst, Offset search misled by the previous probe). The
+transistor chain fails the row's condition at the fast corner: at 32 Mb/s, with a fixed 2.5 mV
+input offset and a 6 mV PRBS7, it decides bits wrong after runs of the other sign, without any
+noise. No bench of this project runs that case, so CI does not show it.
 
 The integrator's base cascode and cross devices were made four times larger and drawn in
 common centroid with dummies, which took the offset row from 2.489 mV to 1.954 mV and cost about
