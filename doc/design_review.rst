@@ -286,11 +286,11 @@ Findings
      - Rows logic_bench and logic_reset; bench supply_split (datasheet, section Supply
        current).
    * - 28
-     - The model starts each window from zero and omits earlier bits' share at the cascode
+     - The model starts each window from zero, omitting earlier bits' share at the cascode
        sources; the transistor chain fails the stretch row's condition at the fast corner.
-     - Misleading datasheet figure.
+     - Misleading figure.
      - Rate stated as the model's alone.
-     - None.
+     - No bench runs that case.
 
 Changes to the plan
 -------------------

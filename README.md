@@ -112,6 +112,9 @@ e5fd28c), but those settings stopped two samples of the offset row's second draw
 loop bench's and one crossing of chain_fast, and the machine was slower on the later run: the gain bench, the
 same deck in both, took 585 s over its 12 runs against 415 s (doc/failures.rst, CI over its
 time). A clean clone of commit a154858 had taken 124 minutes and about 700 processor-minutes.
+A clean clone of commit ba70c77, with the same decks and the same figures, ran green in 64 min
+51 s with 383.7 processor-minutes (22897.7 s user and 122.2 s system) on a slower host, where the
+macro's spec rows took 2483 s against 1538 s; on two cores that is about 192 minutes of work.
 
 In the run of commit 6ab2a2c the macro's spec rows took 1538 s and its fault entries 629 s
 after them, most of that in the six wake runs of the two start-up entries; the block
